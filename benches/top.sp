@@ -1,0 +1,40 @@
+* top: the whole IP from reset, with the calibration logic in d_cosim
+.include ../cells/mautap.spice
+.include include/mt_cal_cosim.spice
+
+.param vdd=1.8
+
+* supply with the logic's ripple
+vdd vdd 0 sin({vdd} 50m 20meg 0 0 0)
+
+* 62.4 MHz reference and reset, through 50 ohm
+vref refgen 0 pulse(0 {vdd} 0 100p 100p 7.913n 16.026n)
+rref refgen clk 50
+cclk clk 0 5f
+vreset resetgen 0 pwl(0 0 50n 0 50.1n {vdd})
+rreset resetgen rst_n 50
+creset rst_n 0 5f
+
+* chip pulses at 124.8 MHz, 2 ns wide at half swing
+vpulse pulsegen 0 pulse(0 {vdd} 3n 100p 100p 1.9n 8.013n)
+rpulse pulsegen pin 50
+cpin pin 0 50f
+
+* dut, its load and its logic
+xdut pin mute cal code3 code2 code1 code0 env ring_div vdd 0 mautap
+cenv env 0 200f
+xcal clk rst_n ring_div code3 code2 code1 code0 cal mute done vdd 0 mt_cal_cosim
+
+.save v(rst_n) v(code3) v(code2) v(code1) v(code0) v(cal) v(mute) v(done) v(env) v(vdd) i(vdd)
++ v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7)
+.tran 5p 2.45u 0 25p
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+run
+wrdata top_logic.txt v(rst_n) v(vdd) v(code3) v(code2) v(code1) v(code0) v(cal) v(mute) v(done)
+wrdata top_shape.txt v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(env) v(vdd) i(vdd)
+.endc
+.end

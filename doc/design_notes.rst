@@ -1,0 +1,106 @@
+Design notes
+============
+
+Each note records a design failure met while the first transistor-level cut
+was built, with its cause and the fix. Figures come from schematic
+simulations. A figure marked ``dline`` is from that bench at the named corner
+through ``signoff sim``. A figure marked "scratch" is from a one-off ngspice
+deck with an ideal bias current, run while sizing, that is not kept in the
+project.
+
+Unscaled delay far above the plan
+---------------------------------
+
+The plan expects the part of the unit delay that does not scale with the
+starve current to stay under 20 ps at tt. The first cell, with minimum-size
+input devices, fitted ``t = a/I + b`` with b between 75 and 120 ps (scratch,
+tt), and with the real tap loads the delay went only as I^-0.3 near code 8.
+The input devices, not the starving devices, limited the edges, because each
+stage is driven by the slow starved edge of the one before. As a result the
+fast end of the code range reached only 24 to 26 % against the 30 % row.
+
+Fix: input devices of 1.0 um (NMOS, low Vt) and 2.0 um (PMOS) at 0.15 um,
+so the starving devices limit the current, and a DAC with five fixed units
+(W(0)/W(15) = 4). The ``dline`` bench at tt then gives a code range of 39 to
+58 % at both ends and a mid-code error of +1.3 to +2.5 %. The unscaled part
+is still large, and the plan's budget for it is not met.
+
+Supply slope depends on the corner
+----------------------------------
+
+With an ideal bias current, the slope d ln t / d ln VDD of one cell ranged
+from -2.0 at ss to +0.7 at ff (scratch, regular-Vt inputs). At ss (1.62 V,
+-40 C) the stack of four devices leaves the input devices with almost no
+overdrive at mid-swing, so the edge slows sharply as VDD falls. At ff the
+starved part dominates and goes as VDD at fixed current. No single reference
+exponent cancels both. Low-Vt NMOS inputs and short, wide starving devices
+narrowed the spread.
+
+The reference exponent k was then set near 0.8 (see below), between what tt
+and ff need. The ``dline`` bench gives static slopes of -0.69 (rise) and
+-0.39 (fall) at tt, +0.26 and +0.42 at ff, and -1.68 and -1.21 at ss. The
+plan's budget of 0.25 is not met at any corner, and ss is far outside it.
+The ripple row stays open until this is solved.
+
+Mirror ratio across channel lengths
+-----------------------------------
+
+The first DAC used diode units 1.5 um long, for matching at low current,
+against starving devices 0.25 um long. A starve NMOS carried 6 uA where the
+ratio of W/L predicted 26 uA (scratch, tt), because the threshold voltages of
+the two lengths differ. Every device in the mirror chain (DAC units, starving
+devices and the vbp replica) now has a length of 0.5 um.
+
+Reference exponent
+------------------
+
+A resistor from VDD into a diode-connected NMOS gives k = VDD / (VDD - Vgs),
+about 1.6 at tt and 2 at ss, which pushes the delay the same way as the
+channel-length modulation of the starving devices. ``mt_iref`` instead feeds
+the diode current to an NMOS eight times wider with a resistor in its source.
+The resistor holds most of the difference in gate voltage, so the copied
+current has k between 0.73 and 0.86 at the three corners (scratch op runs).
+With a PMOS diode of 4/2 um, the copy lost headroom at ss and k rose to 3; a
+shorter, wider PMOS (8/1 um) fixed it.
+
+Calibration mux delay and tap0 load
+-----------------------------------
+
+With the enable switches of ``mt_mux`` next to the starving devices, the
+disabled mux hung its inner nodes on tap0 whenever its input device was on.
+The first tap delay was 252 ps against 230 ps for the middle taps (``dline``,
+tt). The switches now sit next to the output and are narrower. The mux delay
+is 1.24 unit delays (``dline`` ring, tt), which sets the calibration target
+to 64.
+
+Last tap carried the divider
+----------------------------
+
+Tap 7 drives the calibration mux and the divider, and its delay was 282 to
+286 ps against 230 to 238 ps for the middle taps (``dline``, tt). Taps 0 to 6
+now each carry a copy of the divider's input devices, and the tap delays at
+code 8 agree within 3 ps except the first falling edge (+9 ps).
+
+Rise and fall at tt
+-------------------
+
+With the stronger inputs, rise and fall differed by 13 % at code 8, because
+the PMOS starve current was higher than the NMOS one and the two inverters of
+a cell see different loads. The NMOS replica that feeds the PMOS diode was
+narrowed from 3.2 to 2.2 um, which brings rise and fall within 1.2 % at tt
+(``dline``). At ss they still differ by 8 % at code 8.
+
+Pulse width
+-----------
+
+The delay cells of ``mt_pwc`` did not carry the summer load that the line's
+taps carry, so the chip pulse at tap0 was 7.1 unit delays wide instead of 8
+(scratch, tt). Each cell of the width delay now carries a copy of the
+summer's input devices.
+
+Time step
+---------
+
+ngspice stopped with "timestep too small" on a pulse edge at 18 ns, and at
+clock edges once kit cells were present. The benches limit the time step to
+10 ps, and every run sets ``minbreak=1p``.

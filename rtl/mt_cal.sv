@@ -1,0 +1,134 @@
+// ngspice's d_cosim can step back by up to one analog time step after a
+// digital event, and its shim flags any step back larger than the precision.
+`timescale 1ns / 100ps
+
+module mt_cal #(
+  // ring_div period is 4 (7 + m) tau, and the mux measures m = 1.24 (dline
+  // ring, tt). At tau = 242 ps, half a 16 ps code step under 250 ps, the
+  // 512.8 ns window holds 512.8 / (4 x 8.24 x 0.242) = 64.3 edges.
+  parameter int TARGET = 64
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       ring_div,
+  output logic [3:0] code,
+  output logic       cal,
+  output logic       mute,
+  output logic       done
+);
+
+  localparam int WINDOW = 32;
+
+  typedef enum logic [1:0] {
+    START,
+    MEASURE,
+    DRAIN,
+    FINISHED
+  } state_t;
+
+  logic       gate_enable;
+  logic       gated_clk;
+  logic [1:0] reset_sync;
+  logic       reset_n;
+  state_t     state;
+  logic [5:0] tick;
+  logic [1:0] step;
+  logic       window;
+  logic [1:0] window_sync;
+  logic       window_last;
+  logic [7:0] ring_count;
+
+  // clock gate
+  // Every flop of the clk domain, the synchroniser included, stops after
+  // done. rst_n still clears done at once, which reopens the gate.
+  always_latch
+    if (!clk)
+      gate_enable <= !done;
+
+  assign gated_clk = clk & gate_enable;
+
+  // reset synchroniser
+  always_ff @(posedge gated_clk or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // search sequence
+  always_ff @(posedge gated_clk or negedge reset_n)
+    if (!reset_n) begin
+      state  <= START;
+      tick   <= '0;
+      step   <= 2'd3;
+      window <= 1'b0;
+      code   <= 4'b1000;
+      cal    <= 1'b0;
+      mute   <= 1'b1;
+      done   <= 1'b0;
+    end else begin
+      case (state)
+        START: begin
+          cal    <= 1'b1;
+          window <= 1'b1;
+          tick   <= '0;
+          state  <= MEASURE;
+        end
+
+        MEASURE: begin
+          tick <= tick + 1'b1;
+          if (tick == 6'(WINDOW - 1))
+            window <= 1'b0;
+
+          // ring_count is read here without a synchroniser. It settles two
+          // ring_div periods after the window closes, inside the two idle
+          // cycles for any period under 16 ns, so the path is a false path.
+          if (tick == 6'(WINDOW + 1)) begin
+            tick <= '0;
+            if (ring_count > TARGET)
+              code[step] <= 1'b0;
+            if (step != 2'd0) begin
+              code[step - 2'd1] <= 1'b1;
+              step   <= step - 2'd1;
+              window <= 1'b1;
+            end else begin
+              cal   <= 1'b0;
+              state <= DRAIN;
+            end
+          end
+        end
+
+        // one idle cycle lets the last pulse leave the line before unmuting
+        DRAIN: begin
+          tick <= tick + 1'b1;
+          if (tick == 6'd1) begin
+            mute  <= 1'b0;
+            done  <= 1'b1;
+            state <= FINISHED;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+
+  // ring counter
+  // These flops are reset by reset_n, which rst_n asserts at once. A reset
+  // held low from time zero gives rst_n no edge, and ring_div is idle until
+  // cal, so with rst_n they would stay unknown in simulation.
+  always_ff @(posedge ring_div or negedge reset_n)
+    if (!reset_n) begin
+      window_sync <= 2'b00;
+      window_last <= 1'b0;
+      ring_count  <= '0;
+    end else begin
+      window_sync <= {window_sync[0], window};
+      window_last <= window_sync[1];
+      if (window_sync[1] && !window_last)
+        ring_count <= 8'd1;
+      else if (window_sync[1] && ring_count != 8'hff)
+        ring_count <= ring_count + 1'b1;
+    end
+
+endmodule
