@@ -104,3 +104,38 @@ Time step
 ngspice stopped with "timestep too small" on a pulse edge at 18 ns, and at
 clock edges once kit cells were present. The benches limit the time step to
 10 ps, and every run sets ``minbreak=1p``.
+
+Logic time step in d_cosim
+--------------------------
+
+The first ``top`` run at tt was voided by three lines of "time reversal in
+Icarus Shim VPI", one at each code decision. ngspice had rejected an analog
+step of 4 to 7 ps after the Verilog side had moved past it, and the shim flags
+any step back longer than the simulation precision, then 1 ps. ``mt_cal`` now
+has a precision of 100 ps, longer than any rejected step, and its inputs reach
+the logic at most 100 ps late, which does not matter for a count against
+16 ns reference cycles. The logic's own testbenches keep 1 ps.
+
+Rest level at ss
+----------------
+
+With 100 mV of ripple on the supply, the rest level of ``env`` follows the
+ripple's phase, because ``env`` settles to the mid-rail node through the rest
+switch in the 4 ns between pulses. The first switch (1 um regular-Vt devices)
+barely conducts at mid-rail at ss, and ``top`` at ss gave an offset of 33 mV
+against the 30 mV of the ``envelope_rest`` row. A scratch run of the summer
+alone with ripple gave 16.8 and 28.8 mV at tt and ss with that switch, and
+12.2 and 17.0 mV with low-Vt devices 2 um wide, which the summer now uses. The
+first step of the envelope shrinks from 98.7 to 98.1 % of its share at tt (96.8
+% at ss), inside the 5 % budget.
+
+Simulation time of the top bench
+--------------------------------
+
+The plan expected ``top`` to take 10 to 12 minutes at ss on one thread, with
+330 MOSFETs. The design has about 455 (150 in the summer), and ngspice spends
+about 12 ms on each time point (3.4 iterations). ``top`` takes about 27 minutes
+at ss and ff and just over 30 minutes at tt. Looser tolerances and Gear
+integration did not help, and a time step larger than 25 ps makes ngspice stop
+at pulse edges. The bench limit is set to 60 minutes, and the three corners
+run in parallel in CI.
