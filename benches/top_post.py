@@ -53,8 +53,8 @@ def main():
     # chip pulse width at tap0
     rises = crossings(time, shape["xdut.tap0"], level, "rise")
     rises = rises[rises > start]
-    widths = pulse_widths(time, shape["xdut.tap0"], level)
-    widths = widths[-len(rises):] if len(rises) else widths[:0]
+    after = time > start
+    widths = pulse_widths(time[after], shape["xdut.tap0"][after], level)
     if len(widths) < 7:
         raise WaveformError(f"only {len(widths)} chip pulses at tap0 after done")
     bench.emit("pulse_width_ps", worst(widths, NOMINAL_WIDTH) * 1e12)

@@ -139,3 +139,37 @@ at ss and ff and just over 30 minutes at tt. Looser tolerances and Gear
 integration did not help, and a time step larger than 25 ps makes ngspice stop
 at pulse edges. The bench limit is set to 60 minutes, and the three corners
 run in parallel in CI.
+
+Short chip pulse flattered the sidelobe
+---------------------------------------
+
+After the line's taps gained the divider-input copies, the first full ``top``
+run at tt gave a chip pulse of 1.68 ns at tap0 and only seven steps on the
+envelope, with a first sidelobe of -27.2 dBc. The cells of ``mt_pwc`` lacked
+the divider-input load that the taps now carry, so the width delay ran about
+18 % fast. With that load added to every cell of ``mt_pwc`` the width is
+2148 ps with eight steps, and the sidelobe is -25.7 dBc (``top``, tt). The
+shorter pulse had improved the sidelobe while missing the 2.0 ns pulse, which
+is why ``top`` now holds the width and the step count as rows.
+
+Open at ss
+----------
+
+At ss the search ends at code 13 and ``top`` gives unit delays of 260 ps
+(rise) and 232 ps (fall) on average, a split of 12 %, and the supply ripple
+moves the worst pulses to 281 and 215 ps, outside the 230 to 270 ps row. The
+chip pulse is 2240 ps, against 2160 ps at most, because the latch and
+receiver gates of ``mt_pwc`` are not starved and add more of their own delay
+at ss (8.35 unit delays at code 8 against 8.19 at tt, ``dline``). Both come
+from the same lack of headroom at 1.62 V and -40 C as the supply slope, and
+stay open with it.
+
+Ring-domain reset
+-----------------
+
+The plan resets the flops of the ``ring_div`` domain directly from ``rst_n``.
+In Icarus, and so in d_cosim, a reset held low from time zero gives ``rst_n``
+no edge, and ``ring_div`` is idle until ``cal``, so the counter stayed unknown
+and the first decision of the search was wrong. These flops now take the
+output of the reset synchroniser, which ``rst_n`` still asserts at once and
+which is released before ``cal`` starts the ring.

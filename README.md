@@ -28,7 +28,37 @@ the microcontroller shares the supply.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic simulations with junction areas and estimated
+wire loads (no layout is extracted yet), through `signoff sim` on the bench
+named. `top` runs the whole IP from reset with the calibration logic in
+ngspice's d_cosim and 100 mV pp, 20 MHz ripple on the supply. Corners are tt
+(1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff
+(1.98 V, 85 C, low).
+
+| Figure | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| First envelope sidelobe | at most -24 dBc | -25.7 | -25.7 | -25.9 | `top` | met |
+| Unit delay after the search, worst pulse, rise / fall | 230 to 270 ps | 265 / 260 | 281 / 215 | 265 / 265 | `top` | missed at ss |
+| Code found by the search | | 8 | 13 | 7 | `top` | |
+| Search holds its final code, from reset release | at most 2.4 us | 2.23 | 1.68 | 1.68 | `top` | met |
+| Chip pulse width at tap0, worst pulse | 1840 to 2160 ps | 2148 | 2240 | 2149 | `top` | missed at ss |
+| Steps on the rising envelope | 8 | 8 | 8 | 8 | `top` | met |
+| Envelope rest level from mid-rail | at most 30 mV | 11.7 | 17.0 | 11.9 | `top` | met |
+| Average power, 124.8 MHz PRF, ring open | at most 1.2 mW | 0.673 | | | `top` | met |
+| DAC code range about 250 ps, each end and edge | at least 30 % | 39.0 to 57.8 | | | `dline` | met |
+| Unit delay error at code 8, rise / fall | printed | +2.8 / +1.4 % | +38.8 / +28.1 % | -3.3 / -3.9 % | `dline` | |
+| Static supply slope at code 8, rise / fall | | -0.69 / -0.39 | -1.67 / -1.20 | +0.26 / +0.41 | `dline` | |
+| Tap span under ripple, code 8, worse edge | at most 50 ps pp | 101 | 355 | 34 | `ripple` | missed |
+| Tap delay mismatch, sigma / mean over 30 draws, rise / fall | at most 5 % | 4.1 / 3.3 % | | | `mismatch` | met |
+| Calibration logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` | met |
+| Sidelobe at the 95th percentile of 1000 draws | at most -24 dBc | | | | `model` | not built |
+| Model span against transistors | at most 5 % | | | | `model` | not built |
+| Logic flow: violations, setup and hold slack | 0, at least 0 | | | | `flow` | not built |
+
+The ripple row is specified on the extracted layout; until `mt_core` is drawn
+it is simulated on the schematic. The mid-code error and the supply slope are
+printed beside the rows and gate nothing. The supply slope at ss is the main
+open design problem (see `doc/design_notes.rst`).
 
 The full list of open items is `signoff/pending`, which CI prints.
 
@@ -63,7 +93,12 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` is the test command. It runs the pytest suite of the
+`make check` is the test command. It takes about 32 minutes on 8 cores, most
+of it the `top` bench, which runs just over 30 minutes at tt on one thread.
+The three corners of `top` run in parallel, so a machine with 2 cores needs
+about three times as long.
+
+`make check` runs the pytest suite of the
 measurement code, builds the logic, runs `signoff run` on every
 configuration in `signoff/` and prints `signoff/pending`. CI runs
 `bash .ci/run`, which installs the Python packages and then calls it.
