@@ -10,8 +10,14 @@ power-up the line is closed into a ring oscillator through its calibration
 mux, the ring is counted against the 62.4 MHz reference, and a binary search
 sets the 4-bit bias DAC. Every stage that sets a delay, the muxes included, is
 starved by the same trimmed current, and that current is drawn from a
-reference that rises with the supply, so the delay holds while the logic of
-the microcontroller shares the supply.
+reference that rises with the supply. This is meant to keep the delay
+steady while the logic of the microcontroller shares the supply, which the
+present circuit does not yet achieve at tt and ss (see Results).
+
+The tapped delay line, its ring calibration and the charge-domain summation
+follow G. Singh et al., "An IR-UWB IEEE 802.15.4z Compatible Coherent
+Asynchronous Polar Transmitter in 28-nm CMOS", IEEE Journal of Solid-State
+Circuits, 2021, Sections IV-B and V.
 
 ```
  in --> mt_pwc --pw_n--> dmux --+                                  mt_summer
@@ -58,7 +64,7 @@ ngspice's d_cosim and 100 mV pp, 20 MHz ripple on the supply. Corners are tt
 The ripple row is specified on the extracted layout; until `mt_core` is drawn
 it is simulated on the schematic. The mid-code error and the supply slope are
 printed beside the rows and gate nothing. The supply slope at ss is the main
-open design problem (see `doc/design_notes.rst`).
+open design problem (Design notes, "Supply slope depends on the corner").
 
 The full list of open items is `signoff/pending`, which CI prints.
 
