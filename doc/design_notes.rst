@@ -22,7 +22,7 @@ fast end of the code range reached only 24 to 26 % against the 30 % row.
 Fix: input devices of 1.0 um (NMOS, low Vt) and 2.0 um (PMOS) at 0.15 um,
 so the starving devices limit the current, and a DAC with five fixed units
 (W(0)/W(15) = 4). The ``dline`` bench at tt then gives a code range of 39 to
-58 % at both ends and a mid-code error of +1.3 to +2.5 %. The unscaled part
+58 % at both ends and a mid-code error of +1.4 to +2.8 %. The unscaled part
 is still large, and the plan's budget for it is not met.
 
 Supply slope depends on the corner
@@ -38,7 +38,7 @@ narrowed the spread.
 
 The reference exponent k was then set near 0.8 (see below), between what tt
 and ff need. The ``dline`` bench gives static slopes of -0.69 (rise) and
--0.39 (fall) at tt, +0.26 and +0.42 at ff, and -1.68 and -1.21 at ss. The
+-0.39 (fall) at tt, +0.26 and +0.41 at ff, and -1.67 and -1.20 at ss. The
 plan's budget of 0.25 is not met at any corner, and ss is far outside it.
 The ripple row stays open until this is solved.
 
