@@ -186,7 +186,7 @@ Xrestbp rest_b rest VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * opens before the first unit moves and closes after the last one falls. no charge leaves env
 * during a pulse, and the rest level does not depend on the pulse rate.
 Xswn env rest mid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so it conducts at mid-rail at ss
-Xswp env rest_b mid VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, width of the nmos for equal feedthrough
+Xswp env rest_b mid VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, same width as the nmos, shortest lvt pfet
 
 * mid-rail reference
 Xre0 VDD mid VSS sky130_fd_pr__res_high_po_0p35 l=1505 $ 1.5 Mohm each, env time constant over 200 ns

@@ -135,7 +135,8 @@ Simulation time of the top bench
 The plan expected ``top`` to take 10 to 12 minutes at ss on one thread, with
 330 MOSFETs. The design has about 455 (150 in the summer), and ngspice spends
 about 12 ms on each time point (3.4 iterations). ``top`` takes about 27 minutes
-at ss and ff and just over 30 minutes at tt. Looser tolerances and Gear
+at ss and ff and 27 to 30 minutes at tt, where one run passed its first
+limit of 30 minutes while other runs shared the machine. Looser tolerances and Gear
 integration did not help, and a time step larger than 25 ps makes ngspice stop
 at pulse edges. The bench limit is set to 60 minutes, and the three corners
 run in parallel in CI.

@@ -104,8 +104,8 @@ marked open are listed in ``signoff/pending``.
      - Low
      - No planted fault aims at a row of ``top``.
      - CI wall time
-     - The faults aim at ``dline`` and ``logic``. ``top`` takes 29 minutes at
-       tt on one thread, over the plan's 15 minutes at ss.
+     - The faults aim at ``dline`` and ``logic``. ``top`` takes 27 to 30
+       minutes at tt on one thread, over the plan's 15 minutes at ss.
    * - 11
      - ``env`` is biased only through a resistive divider, so its average sits
        at mid-rail and the rest level before each pulse falls by about

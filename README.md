@@ -100,7 +100,7 @@ make check
 ```
 
 `make check` is the test command. It takes about 32 minutes on 8 cores, most
-of it the `top` bench, which runs just over 30 minutes at tt on one thread.
+of it the `top` bench, which takes 27 to 30 minutes at tt on one thread.
 The three corners of `top` run in parallel, so a machine with 2 cores needs
 about three times as long.
 
