@@ -7,7 +7,7 @@
 
 .subckt mautap in mute cal code3 code2 code1 code0 env ring_div VDD VSS
 xref vbn VDD VSS mt_iref
-xpwc in mute vbn vbp pw_n VDD VSS mt_pwc
+xpwc in mute vbp pw_n VDD VSS mt_pwc
 xcore pw_n cal code3 code2 code1 code0 vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 VDD VSS mt_core
 xsum tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 mute env VDD VSS mt_summer
 xdiv tap7 cal ring_div VDD VSS mt_div2

@@ -10,20 +10,20 @@ xpc cal_n cal VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xnc cal_n cal VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tap0 drivers, one enabled at a time
-xdmux pw_n cal_n tap0 vbn vbp VDD VSS mt_mux
-xcalmux tap7 cal tap0 vbn vbp VDD VSS mt_mux
+xdmux pw_n cal_n tap0 vbp VDD VSS mt_mux
+xcalmux tap7 cal tap0 vbp VDD VSS mt_mux
 
 * line
-xd1 tap0 tap1 vbn vbp VDD VSS mt_dcell
-xd2 tap1 tap2 vbn vbp VDD VSS mt_dcell
-xd3 tap2 tap3 vbn vbp VDD VSS mt_dcell
-xd4 tap3 tap4 vbn vbp VDD VSS mt_dcell
-xd5 tap4 tap5 vbn vbp VDD VSS mt_dcell
-xd6 tap5 tap6 vbn vbp VDD VSS mt_dcell
-xd7 tap6 tap7 vbn vbp VDD VSS mt_dcell
+xd1 tap0 tap1 vbp VDD VSS mt_dcell
+xd2 tap1 tap2 vbp VDD VSS mt_dcell
+xd3 tap2 tap3 vbp VDD VSS mt_dcell
+xd4 tap3 tap4 vbp VDD VSS mt_dcell
+xd5 tap4 tap5 vbp VDD VSS mt_dcell
+xd6 tap5 tap6 vbp VDD VSS mt_dcell
+xd7 tap6 tap7 vbp VDD VSS mt_dcell
 
 * bias
-xdac vbn code3 code2 code1 code0 vbp VDD VSS mt_dac
+xdac code3 code2 code1 code0 vbn vbp VDD VSS mt_dac
 
 * divider input copies, so taps 0 to 6 carry what tap7 carries
 xdn0 VSS tap0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -41,13 +41,4 @@ xdp5 VDD tap5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 
 xdn6 VSS tap6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xdp6 VDD tap6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
 
-* wire estimates, taps run to the summer
-ctap0 tap0 VSS 2f
-ctap1 tap1 VSS 2f
-ctap2 tap2 VSS 2f
-ctap3 tap3 VSS 2f
-ctap4 tap4 VSS 2f
-ctap5 tap5 VSS 2f
-ctap6 tap6 VSS 2f
-ctap7 tap7 VSS 2f
 .ends mt_core

@@ -1,7 +1,8 @@
 * mt_pwc: pulse-width controller, latch set by the input edge and reset by its own delayed output
 .include mt_dcell.spice
+.include mt_mux.spice
 
-.subckt mt_pwc in mute vbn vbp pw_n VDD VSS
+.subckt mt_pwc in mute vbp pw_n VDD VSS
 
 * receiver
 xpr1 in_b in VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ small load on the 50 ohm line
@@ -39,25 +40,34 @@ xpb2 qb q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 xnb1 qb reset_n b1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnb2 b1 q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* width delay, eight units on the line bias
-xw1 q w1 vbn vbp VDD VSS mt_dcell
-xw2 w1 w2 vbn vbp VDD VSS mt_dcell
-xw3 w2 w3 vbn vbp VDD VSS mt_dcell
-xw4 w3 w4 vbn vbp VDD VSS mt_dcell
-xw5 w4 w5 vbn vbp VDD VSS mt_dcell
-xw6 w5 w6 vbn vbp VDD VSS mt_dcell
-xw7 w6 w7 vbn vbp VDD VSS mt_dcell
-xw8 w7 w8 vbn vbp VDD VSS mt_dcell
+* width delay: a copy of dmux with tap0's load, then the line's cells
+* the copy puts back what dmux takes from the pulse (slow rise, fast fall), and
+* the pulse ends on the fast falling node of an eighth half cell, because a slow
+* ramp into a gate near mid-rail would add a delay that moves with VDD
+xrep pw_n VDD rep vbp VDD VSS mt_mux
+xrepoff VSS VSS rep vbp VDD VSS mt_mux
+xw1 rep w1 vbp VDD VSS mt_dcell
+xw2 w1 w2 vbp VDD VSS mt_dcell
+xw3 w2 w3 vbp VDD VSS mt_dcell
+xw4 w3 w4 vbp VDD VSS mt_dcell
+xw5 w4 w5 vbp VDD VSS mt_dcell
+xw6 w5 w6 vbp VDD VSS mt_dcell
+xw7 w6 w7 vbp VDD VSS mt_dcell
 
-* reset from the delayed edge
-xpr reset_n w8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnr reset_n w8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* eighth half cell, its output is the latch's reset
+xsp8 sp8 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as mt_dcell
+xip8 reset_n w7 sp8 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as mt_dcell
+xin8 reset_n w7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as mt_dcell
 
 * output to the dummy mux
 xpo pw_n q VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xno pw_n q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* dummy loads, a summer input and a divider input on each node as on the line's taps
+* a summer input and a divider input on each node, as on the line's taps
+xlnr VSS rep VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xlpr VDD rep VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xdnr VSS rep VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xdpr VDD rep VDD VDD sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
 xln1 VSS w1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xlp1 VDD w1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xln2 VSS w2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -72,8 +82,6 @@ xln6 VSS w6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd
 xlp6 VDD w6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xln7 VSS w7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xlp7 VDD w7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xln8 VSS w8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xlp8 VDD w8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 xdn1 VSS w1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xdp1 VDD w1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
 xdn2 VSS w2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -88,10 +96,9 @@ xdn6 VSS w6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd
 xdp6 VDD w6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
 xdn7 VSS w7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xdp7 VDD w7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
-xdn8 VSS w8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xdp8 VDD w8 VDD VDD sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
 
 * wire estimates
+crep rep VSS 2f
 cw1 w1 VSS 2f
 cw2 w2 VSS 2f
 cw3 w3 VSS 2f
@@ -99,6 +106,5 @@ cw4 w4 VSS 2f
 cw5 w5 VSS 2f
 cw6 w6 VSS 2f
 cw7 w7 VSS 2f
-cw8 w8 VSS 2f
 cpw pw_n VSS 2f
 .ends mt_pwc

@@ -20,7 +20,7 @@ cpin pin 0 50f
 
 * dut and its neighbours
 xref vbn vdd 0 mt_iref
-xpwc pin mute vbn vbp pw_n vdd 0 mt_pwc
+xpwc pin mute vbp pw_n vdd 0 mt_pwc
 xcore pw_n cal code3 code2 code1 code0 vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd 0 mt_core
 xsum tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 mute env vdd 0 mt_summer
 xdiv tap7 cal ring_div vdd 0 mt_div2
