@@ -2,34 +2,40 @@
 .subckt mt_iref iref VDD VSS
 
 * resistor branch
-xr1 VDD n1 VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ about 26 uA at tt
-xn1 n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 150 mV of overdrive at ss
+xr1 VDD n1 VSS sky130_fd_pr__res_high_po w=1 l=140 $ about 20 uA at tt, wide for matching
+xn1a n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 120 mV of overdrive at ss, 1.57 V
+xn1b n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * gate filter to vss
-xrn n1 ng VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
-xcn ng VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* the mos capacitor is low-vt so that it is inverted at the diode voltage at ss, -40 C.
+xrn n1 ng VSS sky130_fd_pr__res_high_po w=0.35 l=20
+xcn VSS ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * degenerated copy
-* n2 runs near weak inversion on purpose: with both devices in strong inversion the
-* supply exponent of the copy stays above 1.
-xn2 pc ng s2 VSS sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.6 ps=128.6
-xr2 s2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=16 $ exponent 0.81 to 0.88
+* n2 is low-vt, so the threshold step between the two flavours sets most of the drop across r2
+* and both devices stay in strong inversion with a supply exponent below 1.
+xn2a p1 ng s2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and split in four for matching
+xn2b p1 ng s2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2c p1 ng s2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2d p1 ng s2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr2 s2 VSS VSS sky130_fd_pr__res_high_po w=1 l=24 $ sets 10 uA and an exponent of 0.8
 
-* pmos diode and cascode bias
-xp1 p1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low-vt for headroom at 1.57 V, -40 C
-xrc p1 pc VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ drop that keeps p2 saturated
-xcc pc VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ large against the drain of n2, so pc follows vdd
+* pmos diode
+xp1 p1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ large area for matching
+
+* cascode bias
+xn4 pc ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 2 uA
+xp4 pc pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so its drop exceeds that of p3 by the drain swing of p2
+xcc VDD pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds pc to vdd at 20 MHz
 
 * gate filter to vdd
-* every filter capacitor of the output gate goes to VDD, so its gate-source voltage
-* holds still at 20 MHz.
-xrf p1 g VSS sky130_fd_pr__res_high_po w=0.35 l=21.5
-xcf g VDD sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xrf p1 g VSS sky130_fd_pr__res_high_po w=0.35 l=10
+xcf VDD g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * output
-xp2a d2 g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp2b d2 g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp2c d2 g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp2d d2 g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xp3 iref pc d2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ narrow, its drain couples vdd into iref
+xp2a d2 g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xp2b d2 g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xp2c d2 g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xp2d d2 g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xp3 iref pc d2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small, its drain couples vdd into iref
 .ends mt_iref
