@@ -25,7 +25,7 @@ xp1 p1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 
 
 * cascode bias
 xn4 pc ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 2 uA
-xp4 pc pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so its drop exceeds that of p3 by the drain swing of p2
+xp4 pc pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, so its drop exceeds that of p3 by the drain swing of p2
 xcc VDD pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds pc to vdd at 20 MHz
 
 * gate filter to vdd
@@ -37,5 +37,7 @@ xp2a d2 g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 
 xp2b d2 g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xp2c d2 g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xp2d d2 g VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xp3 iref pc d2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small, its drain couples vdd into iref
+* p3 sits in its own n-well tied to its source. without the body effect it needs less
+* drop, which keeps p2 and p3 saturated with iref at 1.0 V.
+xp3 iref pc d2 d2 sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ short for headroom, narrow to keep its drain capacitance small
 .ends mt_iref
