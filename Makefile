@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MT_CAL_TARGET ?=
 
@@ -14,8 +15,9 @@ sim: logic
 	$(SIGNOFF) sim signoff/mautap.toml top --corner tt
 
 layout:
-	@echo "make layout: mt_core has no layout yet (listed in signoff/pending)" >&2
-	@exit 1
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mt_core.tcl </dev/null
+	$(PYTHON_EXE) layout/mt_core_png.py build/layout/mt_core.gds doc/mt_core_layout.png
 
 model:
 	@echo "make model: the model is not built yet (listed in signoff/pending)" >&2
