@@ -1,8 +1,3 @@
-# mt_core layout: kit device generators in rows, straight wires in channels
-#
-# Run with magic -dnull -noconsole -rcfile sky130A.magicrc layout/mt_core.tcl
-# from the project root. Writes build/layout/mt_core.gds.
-
 # device sizes: model w l
 array set size {
     starve     {pfet_01v8     8    0.5}
@@ -31,6 +26,7 @@ set riser_width 0.38
 set ring_gap 0.5
 set row_clearance 0.4
 
+# paths are relative to the project root, where make layout runs
 set build build/layout
 file mkdir $build
 foreach f [glob -nocomplain $build/*.mag] { file delete $f }
@@ -87,7 +83,7 @@ proc device_cell {role side} {
         guard 1 viagl 100 {*}$contacts]
     set cell_of($role,$side) $c
 
-    # gate contact: the metal1 pad on the gate side of the channel
+    # gate contact pad, found by its metal1 on the gate side
     load $c
     set reach [expr {$w / 2.0 + 1.0}]
     if {$side eq "up"} { set y0 0.05; set y1 $reach } else { set y0 -$reach; set y1 -0.05 }
@@ -133,7 +129,9 @@ proc port_at {net chan side} {
     lappend ports [list $net $chan $side]
 }
 
-# pin list: channel net x, and the row a stub starts from
+# pins: channel, net, x, and the row a stub starts from. The offsets are those
+# of the kit's generator with its guard ring. Diffusion stubs start at the
+# device centre, which every strip covers, and gate stubs at the contact pad.
 proc collect_pins {} {
     global devices size row_sd row_gate row_kind risers pins channels
     set pins {}
@@ -305,8 +303,7 @@ proc draw_all {top} {
         foreach key [array names track $chan,*] {
             set net [lindex [split $key ,] 1]
             lassign $span($key) lo hi
-            foreach k $track($key) {
-                set i [lsearch $track($key) $k]
+            for {set i 0} {$i < [llength $track($key)]} {incr i} {
                 set y [track_y $chan $net $i]
                 rect metal2 [expr {$lo - 0.19}] [expr {$y - $hw}] [expr {$hi + 0.19}] [expr {$y + $hw}]
             }
@@ -508,11 +505,12 @@ column array {cas_diode {vcas VSS vcas}} {}
 set x_vcas [column array {cas_cap {VSS VSS vcas}} {}]
 riser vcas $x_vcas a0 a2
 
-# cascode bias resistor, folded to fit beside the array; the kit's cell loses
-# 3.25 um of body length to its end contacts, so each segment is lengthened
+# cascode bias resistor, folded to fit beside the array. The kit's cell loses
+# 3.25 um of body length to its end contacts, so each segment is lengthened,
+# and kept on a 10 nm grid because the generator misdraws lengths off it.
 array set res $cas_res
 set res(pitch) 0.83
-set res(seg) [expr {($res(l) + 3.25) / $res(segments)}]
+set res(seg) [expr {round(($res(l) + 3.25) / $res(segments) * 100) / 100.0}]
 set res(half) [expr {($res(segments) - 1) / 2.0 * $res(pitch) + 0.825}]
 set res(x) [expr {$cursor(array) + $res(half)}]
 set res(cell) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $res(w) \
