@@ -56,9 +56,9 @@ xw6 w5 w6 vbp VDD VSS mt_dcell
 xw7 w6 w7 vbp VDD VSS mt_dcell
 
 * eighth half cell, its output is the latch's reset
-xsp8 sp8 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as mt_dcell
-xip8 reset_n w7 sp8 VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as mt_dcell
-xin8 reset_n w7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as mt_dcell
+xsp8 sp8 vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as mt_dcell
+xip8 reset_n w7 sp8 VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as mt_dcell
+xin8 reset_n w7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as mt_dcell
 
 * a summer input and a divider input on each node, as on the line's taps
 xlnr VSS rep VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -95,13 +95,13 @@ xdn7 VSS w7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd
 xdp7 VDD w7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
 
 * wire estimates
-crep rep VSS 2f
-cw1 w1 VSS 2f
-cw2 w2 VSS 2f
-cw3 w3 VSS 2f
-cw4 w4 VSS 2f
-cw5 w5 VSS 2f
-cw6 w6 VSS 2f
-cw7 w7 VSS 2f
+crep rep VSS 10f
+cw1 w1 VSS 6f
+cw2 w2 VSS 6f
+cw3 w3 VSS 6f
+cw4 w4 VSS 6f
+cw5 w5 VSS 6f
+cw6 w6 VSS 6f
+cw7 w7 VSS 6f
 cpw pw_n VSS 2f
 .ends mt_pwc
