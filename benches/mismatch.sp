@@ -5,7 +5,7 @@
 .include ../cells/mt_summer.spice
 .include ../cells/mt_div2.spice
 
-.param vdd=1.8 dv=0 bit3=1 bit2=0 bit1=0 bit0=0 ring=0
+.param vdd=1.8 dv=0 bit3=1 bit2=0 bit1=0 bit0=0 ring=0 ripple=0 hold_reference=0
 
 vdd vdd 0 {vdd}
 

@@ -233,6 +233,83 @@ def pulse_widths(time, volts, level):
     return falls[index[complete]] - rises[complete]
 
 
+# supply response
+
+def interval_means(time, volts, starts, stops):
+    """Time average of volts over each interval from start to stop, the waveform taken as piecewise linear."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    stops = np.asarray(stops, dtype=float)
+    if time.shape != volts.shape or time.ndim != 1 or time.size < 2:
+        raise WaveformError("time and volts must be one-dimensional, of equal length and at least two samples")
+    if starts.shape != stops.shape or starts.ndim != 1 or starts.size == 0:
+        raise WaveformError("starts and stops must be one-dimensional, of equal length and not empty")
+    if not (np.isfinite(starts).all() and np.isfinite(stops).all()):
+        raise WaveformError("an interval end is not finite")
+    if (stops <= starts).any():
+        raise WaveformError("an interval ends at or before its start")
+    if starts.min() < time[0] or stops.max() > time[-1]:
+        raise WaveformError(f"an interval lies outside the waveform ({time[0]:.4g} s to {time[-1]:.4g} s)")
+    return (_integral(time, volts, stops) - _integral(time, volts, starts)) / (stops - starts)
+
+
+def _integral(time, volts, points):
+    # trapezoid sum to the sample before each point, then the part of the segment up to it
+    areas = np.concatenate([[0.0], np.cumsum(np.diff(time) * (volts[1:] + volts[:-1]) / 2)])
+    index = np.clip(np.searchsorted(time, points, side="right") - 1, 0, time.size - 2)
+    step = points - time[index]
+    slope = (volts[index + 1] - volts[index]) / (time[index + 1] - time[index])
+    return areas[index] + volts[index] * step + slope * step ** 2 / 2
+
+
+def supply_sensitivity(spans, supply):
+    """d ln span / d ln supply: least-squares slope of ln span against ln supply, one pair a pulse."""
+    spans = np.asarray(spans, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    if spans.shape != supply.shape or spans.ndim != 1:
+        raise WaveformError("spans and supply must be one-dimensional and of equal length")
+    if spans.size < 3:
+        raise WaveformError(f"{spans.size} spans are too few for a fit")
+    if not (np.isfinite(spans).all() and np.isfinite(supply).all()):
+        raise WaveformError("a span or a supply value is not finite")
+    if (spans <= 0).any() or (supply <= 0).any():
+        raise WaveformError("a span or a supply value is not positive")
+    x = np.log(supply) - np.mean(np.log(supply))
+    y = np.log(spans) - np.mean(np.log(spans))
+    if np.sum(x * x) <= 0:
+        raise WaveformError("the supply does not move over the spans, so there is no slope")
+    return float(np.sum(x * y) / np.sum(x * x))
+
+
+def fitted_swing(spans, supply, ripple):
+    """Signed peak-to-peak span for a ripple of `ripple` volts peak-to-peak, from the fitted sensitivity."""
+    if not (np.isfinite(ripple) and ripple > 0):
+        raise WaveformError(f"ripple must be a positive number, not {ripple}")
+    sensitivity = supply_sensitivity(spans, supply)
+    return sensitivity * float(np.mean(spans)) * ripple / float(np.mean(supply))
+
+
+def supply_terms(rippled, reference_held, bias_held):
+    """Reference, DAC and mirror, and stages terms of a supply response, each found by holding it still.
+
+    rippled has every block on the rippled supply, reference_held the
+    reference on a clean one, bias_held also the starve gate held to the
+    supply. The terms are signed and add up to rippled.
+    """
+    try:
+        values = np.array([rippled, reference_held, bias_held], dtype=float)
+    except (TypeError, ValueError):
+        raise WaveformError("a supply response to split is missing or not a number") from None
+    if values.shape != (3,) or not np.isfinite(values).all():
+        raise WaveformError("a supply response to split is not finite")
+    return {
+        "reference": float(values[0] - values[1]),
+        "dac_mirror": float(values[1] - values[2]),
+        "stages": float(values[2]),
+    }
+
+
 # judging
 
 def worst(values, nominal):

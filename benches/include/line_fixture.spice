@@ -18,8 +18,11 @@ vpulse pgen 0 pulse(0 {(vdd+dv)*(1-ring)} 2n 100p 100p 1.9n 8.013n)
 rpulse pgen pin 50
 cpin pin 0 50f
 
+* reference on its own supply, which drops the ripple when the reference is held
+vreference vdd_reference 0 sin({vdd+dv} {ripple*(1-hold_reference)/2} 20meg 0 0 0)
+
 * dut and its neighbours
-xref vbn vdd 0 mt_iref
+xref vbn vdd_reference 0 mt_iref
 xpwc pin mute vbn vbp pw_n vdd 0 mt_pwc
 xcore pw_n cal code3 code2 code1 code0 vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd 0 mt_core
 xsum tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 mute env vdd 0 mt_summer
