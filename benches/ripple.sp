@@ -13,10 +13,10 @@ vdd vdd 0 sin({vdd+dv} {ripple/2} 20meg 0 0 0)
 
 .include include/line_fixture.spice
 
-* Starve gate held to the supply by 80 pF in the bias-held run. Its m is 0
+* Starve gate held to the supply by 0.5 nF in the bias-held run. Its m is 0
 * otherwise, which leaves no capacitance on vbp, and the operating point
 * takes it open, so the held run starts settled.
-xhold vbp vdd sky130_fd_pr__cap_mim_m3_1 w=200 l=200 m={hold_bias}
+xhold vbp vdd sky130_fd_pr__cap_mim_m3_1 w=500 l=500 m={hold_bias}
 
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(vdd) v(vbp)
 

@@ -25,10 +25,12 @@ marked open are listed in ``signoff/pending``.
      - Both inverters of ``mt_dcell`` are starved on both sides, and the
        reference exponent is chosen (0.73 to 0.86 at the three corners).
      - ``ripple`` at tt, ss and ff; ``dline`` static slope at VDD +-50 mV
-     - Open. Span 101, 355 and 34 ps pp at tt, ss and ff. Static slope at
-       code 8 is -0.69 and -0.39 (rise, fall) at tt, -1.67 and -1.20 at ss,
-       +0.26 and +0.41 at ff. The starved stack runs out of headroom at ss
-       (design notes, "Supply slope depends on the corner").
+     - Open. Span 101, 307 and 34 ps pp at tt, ss and ff, at the codes
+       nearest 250 ps (8, 13 and 8). At ss the reference, the DAC and
+       mirror and the stages give -92, -80 and -133 ps on the rising edge.
+       Static slope at code 8 is -0.69 and -0.39 (rise, fall) at tt, -1.67
+       and -1.20 at ss, +0.26 and +0.41 at ff. The starved stack runs out of
+       headroom at ss (design notes, "Supply slope depends on the corner").
    * - 2
      - A restoring stage balanced at tt splits rise and fall by 3 to 5 % each
        way at ss, which the ring cannot trim.

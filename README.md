@@ -54,7 +54,8 @@ ngspice's d_cosim and 100 mV pp, 20 MHz ripple on the supply. Corners are tt
 | DAC code range about 250 ps, each end and edge | at least 30 % | 39.0 to 57.8 | | | `dline` | met |
 | Unit delay error at code 8, rise / fall | printed | +2.8 / +1.4 % | +38.8 / +28.1 % | -3.3 / -3.9 % | `dline` | |
 | Static supply slope at code 8, rise / fall | | -0.69 / -0.39 | -1.67 / -1.20 | +0.26 / +0.41 | `dline` | |
-| Tap span under ripple, code 8, worse edge | at most 50 ps pp | 101 | 355 | 34 | `ripple` | missed |
+| Code nearest 250 ps without ripple, codes spare | | 8, 7 | 13, 2 | 8, 7 | `dline`, `ripple` | |
+| Tap span under ripple at that code, worse edge | at most 50 ps pp | 101 | 307 | 34 | `ripple` | missed at tt and ss |
 | Tap delay mismatch, sigma / mean over 30 draws, rise / fall | at most 5 % | 4.1 / 3.3 % | | | `mismatch` | met |
 | Calibration logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` | met |
 | Sidelobe at the 95th percentile of 1000 draws | at most -24 dBc | | | | `model` | not built |
@@ -65,6 +66,20 @@ The ripple row is specified on the extracted layout; until `mt_core` is drawn
 it is simulated on the schematic. The mid-code error and the supply slope are
 printed beside the rows and gate nothing. The supply slope at ss is the main
 open design problem (Design notes, "Supply slope depends on the corner").
+
+`dline` and `ripple` each find the code nearest 250 ps in their own runs
+without ripple, by a binary search on the bits and a check of the next code.
+`ripple` holds that code and repeats its run twice, first with the reference
+on a clean supply and then also with the starve gate held to the supply by a
+capacitor. The differences split the span's response into three signed
+terms. Each term is given below as the fitted span change for 100 mV pp and
+as d ln span / d ln VDD at 20 MHz, rise / fall.
+
+| Term | tt, code 8 | ss, code 13 | ff, code 8 |
+|---|---|---|---|
+| Reference | -90 / -91 ps, -0.90 / -0.92 | -92 / -94 ps, -0.83 / -0.95 | -79 / -82 ps, -0.93 / -0.97 |
+| DAC and mirror | -13 / -2 ps, -0.12 / -0.02 | -80 / -21 ps, -0.73 / -0.21 | -15 / -4 ps, -0.13 / -0.05 |
+| Stages | +8 / +23 ps, +0.08 / +0.24 | -133 / -102 ps, -1.19 / -1.03 | +105 / +103 ps, +1.19 / +1.21 |
 
 The full list of open items is `signoff/pending`, which CI prints.
 
