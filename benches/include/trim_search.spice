@@ -71,7 +71,7 @@ if search_trial >= 0
   let search_failed = 1
 end
 if search_failed > 0
-  echo Error: trim search voided, a tap span was not measured
+  echo Error: trim search voided because a tap span was not measured
   quit 1
 end
 
