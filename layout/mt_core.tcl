@@ -352,27 +352,16 @@ proc draw_all {top} {
         rect nwell $lo [expr {$row_y($row) - $h}] $hi [expr {$row_y($row) + $h}]
     }
 
-    # ports, in the order of the subcircuit
-    set n 1
+    # ports, numbered in the order of the subcircuit
+    global port_order
     foreach p $ports {
         lassign $p net chan side
-        if {$side eq "top"} {
-            foreach r $risers {
-                lassign $r rnet x from to
-                if {$rnet eq $net && $to eq "edge"} {
-                    box values [expr {$x - 0.19}]um [expr {$top - 0.4}]um [expr {$x + 0.19}]um ${top}um
-                    label $net c metal3
-                }
-            }
-        } else {
-            set y [track_y $chan $net]
-            set x [expr {$side eq "left" ? $xmin : $xmax}]
-            set x0 [expr {$side eq "left" ? $x - 0.19 : $x - 0.4}]
-            box values ${x0}um [expr {$y - 0.19}]um [expr {$x0 + 0.59}]um [expr {$y + 0.19}]um
-            label $net c metal2
-        }
-        port make $n
-        incr n
+        set y [track_y $chan $net]
+        set x [expr {$side eq "left" ? $xmin : $xmax}]
+        set x0 [expr {$side eq "left" ? $x - 0.19 : $x - 0.4}]
+        box values ${x0}um [expr {$y - 0.19}]um [expr {$x0 + 0.59}]um [expr {$y + 0.19}]um
+        label $net c metal2
+        port make [expr {[lsearch $port_order $net] + 1}]
     }
 }
 
@@ -393,56 +382,6 @@ proc column {area upper lower {min 0}} {
     }
     set cursor($area) [expr {$x + $half + $ring_gap}]
     return $x
-}
-
-proc tied {spec rail} {
-    if {$spec eq ""} { return {} }
-    return [list [lindex $spec 0] [list $rail $rail $rail]]
-}
-
-# a dummy cell keeps the devices with every terminal on its rail
-proc delay_cell {name in out {dummy 0}} {
-    set mid ${name}_mid
-    set sp1 ${name}_sp1
-    set sp2 ${name}_sp2
-    set pairs [list \
-        [list starve [list VDD $sp1 vbp]] {} \
-        [list input_p [list $sp1 $mid $in]] [list input_n [list VSS $mid $in]] \
-        [list starve [list VDD $sp2 vbp]] {} \
-        [list input_p [list $sp2 $out $mid]] [list input_n [list VSS $out $mid]] \
-        [list summer_p [list VDD VDD $mid]] [list summer_n [list VSS VSS $mid]] \
-        [list divider_p [list VDD VDD $mid]] [list divider_n [list VSS VSS $mid]]]
-    set xs {}
-    foreach {upper lower} $pairs {
-        if {$dummy} { set upper [tied $upper VDD]; set lower [tied $lower VSS] }
-        lappend xs [column main $upper $lower]
-    }
-    if {!$dummy} {
-        riser $mid [lindex $xs 2] b top
-        riser $out [lindex $xs 5] b edge
-    }
-}
-
-proc divider_copy {tap} {
-    column main [list divider_p [list VDD VDD $tap]] [list divider_n [list VSS VSS $tap]]
-}
-
-proc mux {name a en en_n out edge} {
-    set sp ${name}_sp
-    set ip ${name}_ip
-    set in ${name}_in
-    column main [list logic_p [list VDD $en_n $en]] [list logic_n [list VSS $en_n $en]]
-    set x_en [column main [list starve [list VDD $sp vbp]] {}]
-    column main [list input_p [list $sp $ip $a]] [list input_n [list VSS $in $a]]
-    set x_out [column main [list switch_p [list $ip $out $en_n]] {}]
-    column main {} [list input_n [list $in $out $en]]
-    riser $en_n $x_en b top
-    riser $out $x_out b [expr {$edge ? "edge" : "top"}]
-}
-
-proc mode_select {} {
-    set x [column main [list logic_p {VDD cal_n cal}] [list logic_n {VSS cal_n cal}] 1.6]
-    riser cal_n $x b top
 }
 
 proc bit_switch {k} {
@@ -474,20 +413,10 @@ proc array_column {kind index} {
 set half_array {L F b3 L b2 b3 L F b1 L b3 b2 L F b3 L L F}
 set array_order [concat D D $half_array b0 [lreverse [lreplace $half_array end end L]] D D]
 
-# build
-mode_select
-delay_cell dl d0 d0 1
-mux dmux pw_n cal_n dmux_en_n tap0 1
-mux calmux tap7 cal calmux_en_n tap0 0
-divider_copy tap0
-for {set i 1} {$i <= 7} {incr i} {
-    delay_cell d$i tap[expr {$i - 1}] tap$i
-    if {$i < 7} { divider_copy tap$i }
-}
-delay_cell dr d0 d0 1
+# bias rows, below the line
 for {set k 0} {$k < 4} {incr k} { bit_switch $k }
 set x_vbp [column main [list diode_p {VDD vbp vbp}] {}]
-riser vbp $x_vbp a1 top
+riser vbp $x_vbp a1 edge
 riser vcas [column main {} {} 1.0] a2 top
 
 foreach kind $array_order {
@@ -522,16 +451,14 @@ set cursor(array) [expr {$res(x) + $res(half) + $ring_gap}]
 set xmin -3.0
 set xmax [expr {max($cursor(main), $cursor(array)) + 2.0}]
 riser VSS [expr {$xmin + 0.8}] a0 mid
-riser VDD [expr {$xmin + 1.6}] mid top
-riser VSS [expr {$xmax - 0.8}] a0 mid
-riser VDD [expr {$xmax - 1.6}] a0 top
+riser VDD [expr {$xmin + 1.6}] mid edge
+riser VSS [expr {$xmax - 0.8}] a0 edge
+riser VDD [expr {$xmax - 1.6}] a0 edge
 
+set port_order {pw_n cal code3 code2 code1 code0 vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 VDD VSS}
 foreach {net chan side} {
-    pw_n mid left  cal mid left
     code3 mid right  code2 mid right  code1 mid right  code0 mid right
     vbn a0 right  vbp mid right
-    tap0 {} top  tap1 {} top  tap2 {} top  tap3 {} top
-    tap4 {} top  tap5 {} top  tap6 {} top  tap7 {} top
     VDD top left  VSS b left
 } {
     port_at $net $chan $side
@@ -569,6 +496,332 @@ foreach side {-1 1} {
     sky130::mcon_draw
 }
 
+# the line: a row above the bias rows, read from bottom to top as the n-tap
+# with its VDD rail, the starve devices, the vbp bus, the pmos row, the gate
+# channel, the nmos row, the p-tap with its VSS rail, and two metal3 tracks
+
+proc mcon_at {x y} {
+    box values [expr {$x - 0.085}]um [expr {$y - 0.085}]um [expr {$x + 0.085}]um [expr {$y + 0.085}]um
+    sky130::mcon_draw
+}
+
+proc via_stack {x y} {
+    mcon_at $x $y
+    via1_at $x $y
+}
+
+# a kit device without a ring, placed by the bottom of its diffusion
+proc fet {model w l nf gate x ybot} {
+    global fet_cell fet_box
+    set key $model,$w,$l,$nf,$gate
+    if {![info exists fet_cell($key)]} {
+        if {$gate eq "up"} { set contacts {topc 1 botc 0} } else { set contacts {topc 0 botc 1} }
+        set c [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf \
+            guard 0 viagate 0 {*}$contacts]
+        load $c
+        box values -20um -20um 20um 20um
+        select area [expr {[string match p* $model] ? "pdiff" : "ndiff"}]
+        lassign [lmap v [select bbox] {magic::i2u $v}] dx1 dy1 dx2 dy2
+        select clear
+        select area polycont
+        lassign [lmap v [select bbox] {magic::i2u $v}] px1 py1 px2 py2
+        select clear
+        load mt_core
+        set fet_cell($key) $c
+        set fet_box($key) [list $dy1 $dy2 [expr {($py1 + $py2) / 2.0}]]
+    }
+    lassign $fet_box($key) dy1 dy2 pad
+    set y [expr {$ybot - $dy1}]
+    box values 0 0 0 0
+    getcell $fet_cell($key) child 0 0 parent ${x}um ${y}um
+    return [list $ybot [expr {$y + $dy2}] [expr {$y + $pad}]]
+}
+
+# metal1 over a strip of diffusion, stretched from y0 to y1
+proc strip {x y0 y1} {
+    rect metal1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
+}
+
+# li from a gate pad to a level, a strap between two pads
+proc gate_li {x y0 y1 {half 0.085}} {
+    rect li [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
+}
+
+proc hwire {layer x0 x1 y {half 0.115}} {
+    rect $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
+}
+
+# vertical levels
+set line(base) [expr {$top + 1.5}]
+set line(ys) [expr {$line(base) + 1.2}]
+set line(yi) [expr {$line(ys) + 5.1}]
+foreach {name dy} {t1 4.65 t2 5.15 t3 5.65 t4 6.1 yn 6.9} {
+    set line($name) [expr {$line(yi) + $dy}]
+}
+set line(vdd_bar) [expr {$line(yi) - 0.3}]
+set line(stop) [expr {$line(ys) + [lindex $size(starve) 1] / 2.0}]
+set line(vss) [expr {$line(yn) + 2.2}]
+set line(cal) [expr {$line(yn) + 3.1}]
+set line(return) [expr {$line(yn) + 3.9}]
+set top [expr {$line(yn) + 4.5}]
+
+# starve device: fingers joined at the pad, vbp taken at the right pad
+proc starve {x} {
+    global size line
+    lassign $size(starve) model w l
+    lassign [fet $model [expr {$w / 2.0}] $l 2 up $x $line(ys)] y0 y1 pad
+    set pitch [expr {$l + 0.29}]
+    rect li [expr {$x - $pitch + 0.145}] [expr {$pad - 0.085}] [expr {$x + $pitch - 0.145}] [expr {$pad + 0.085}]
+    via_stack [expr {$x + 0.48}] $pad
+    foreach side {-1 1} { strip [expr {$x + $side * $pitch}] $line(base) $y0 }
+    strip $x $y1 $line(yi)
+    set line(vbp_pad) $pad
+    lappend line(starve) $x
+}
+
+# a pmos above an nmos with joined gates; the pmos strips are left and right
+proc pair {pmodel pw pl nmodel nw nl x {shift 0.1}} {
+    global line
+    lassign [fet $pmodel $pw $pl 1 up $x $line(yi)] p0 p1 ppad
+    lassign [fet $nmodel $nw $nl 1 down [expr {$x + $shift}] $line(yn)] n0 n1 npad
+    gate_li [expr {$x + ($shift > 0 ? 0.055 : 0)}] [expr {$ppad - 0.085}] [expr {$npad + 0.085}]
+    return [list $p1 $n1 $ppad $npad]
+}
+
+# gate-load pair: pmos on VDD through the bar, nmos on VSS
+proc load_pair {kind x} {
+    global size line
+    lassign $size(${kind}_p) pm pw pl
+    lassign $size(${kind}_n) nm nw nl
+    lassign [pair $pm $pw $pl $nm $nw $nl $x 0] p1 n1
+    foreach side {-1 1} {
+        set xs [expr {$x + $side * ($pl + 0.29) / 2.0}]
+        strip $xs $line(yi) [expr {$line(vdd_bar) - 0.115}]
+        strip $xs $n1 $line(vss)
+    }
+}
+
+proc vdd_bar {x0 x1} {
+    global line
+    hwire metal1 $x0 $x1 $line(vdd_bar)
+}
+
+proc vss_strip {x top} {
+    global line
+    strip $x $top $line(vss)
+}
+
+# input stage at x: pmos strips sp (left) and drain (right), nmos under it
+# with VSS left; the drain link rises from the pmos to the nmos
+proc stage {x} {
+    global size line
+    lassign $size(input_p) pm pw pl
+    lassign $size(input_n) nm nw nl
+    starve [expr {$x - 0.32}]
+    lassign [pair $pm $pw $pl $nm $nw $nl $x] p1 n1
+    vss_strip [expr {$x - 0.12}] $n1
+    strip [expr {$x + 0.32}] $p1 $line(yn)
+}
+
+# input of a stage: a stub left of its gate strap, met by the driving runner
+proc input_stub {x} {
+    global line
+    rect li [expr {$x - 0.385}] [expr {$line(t2) - 0.085}] [expr {$x + 0.175}] [expr {$line(t2) + 0.085}]
+    mcon_at [expr {$x - 0.3}] $line(t2)
+}
+
+# delay cell at x (first input device): returns the second input device
+proc delay_cell {x} {
+    global line
+    set second [expr {$x + 3.2}]
+    input_stub $x
+    stage $x
+    load_pair summer [expr {$x + 1.1}]
+    load_pair divider [expr {$x + 2.1}]
+    vdd_bar [expr {$x + 0.765}] [expr {$x + 2.435}]
+    strip [expr {$x + 2.09}] $line(ys) $line(vdd_bar)
+
+    # mid: drain link onto the li runner of the gates it drives
+    rect metal1 [expr {$x + 0.205}] [expr {$line(t1) - 0.115}] [expr {$x + 0.615}] [expr {$line(t1) + 0.115}]
+    mcon_at [expr {$x + 0.47}] $line(t1)
+    rect li [expr {$x + 0.385}] [expr {$line(t1) - 0.085}] [expr {$second + 0.175}] [expr {$line(t1) + 0.085}]
+
+    stage $second
+    return [expr {$second + 0.32}]
+}
+
+# output at x: the runner to the next input, the divider copy on the way,
+# and the riser to the label at the top edge
+proc output {x next copy {riser 1}} {
+    global line taps
+    hwire metal1 [expr {$x - 0.115}] [expr {$next - 0.3}] $line(t2)
+    if {$copy} {
+        load_pair divider [expr {$x + 0.78}]
+        mcon_at [expr {$x + 0.78}] $line(t2)
+        vdd_bar [expr {$x + 0.445}] [expr {$x + 1.115}]
+        strip [expr {$x + 0.77}] $line(stop) $line(vdd_bar)
+    }
+    if {$riser} {
+        via1_at $x $line(t4)
+        lappend taps $x
+    }
+}
+
+# tri-state stage at q (input device), enable inverter on either side;
+# returns the output strip
+proc mux {q side en_x} {
+    global size line
+    starve [expr {$q - 0.32}]
+    lassign $size(input_p) pm pw pl
+    lassign $size(input_n) nm nw nl
+    lassign [pair $pm $pw $pl $nm $nw $nl $q] p1 n1
+    vss_strip [expr {$q - 0.12}] $n1
+    input_stub $q
+
+    # switches next to the output
+    set r [expr {$q + 1.2}]
+    lassign $size(switch_p) sm sw sl
+    lassign [fet $sm $sw $sl 1 up $r $line(yi)] s0 s1 spad
+    lassign [fet $nm $nw $nl 1 down [expr {$r + 0.1}] $line(yn)] w0 w1 wpad
+    hwire metal1 [expr {$q + 0.205}] [expr {$r - 0.205}] [expr {$line(yi) + 1.5}]
+    hwire metal1 [expr {$q + 0.205}] [expr {$r - 0.005}] [expr {$line(yn) + 0.75}]
+    strip [expr {$r + 0.32}] $s1 $line(yn)
+
+    lassign $size(logic_p) lpm lpw lpl
+    lassign $size(logic_n) lnm lnw lnl
+    if {$side eq "left"} {
+        set p [expr {$q - 1.1}]
+        lassign [pair $lpm $lpw $lpl $lnm $lnw $lnl $p 0] e1 f1 epad fpad
+        strip [expr {$p - 0.22}] [expr {$line(stop) - 0.1}] $line(yi)
+        rect metal1 [expr {$q - 1.435}] [expr {$line(stop) - 0.1}] [expr {$q - 0.995}] [expr {$line(stop) + 0.15}]
+        vss_strip [expr {$p - 0.22}] $f1
+        strip [expr {$p + 0.22}] $e1 $line(yn)
+
+        # en_n over metal1 to the switch gate
+        hwire metal1 [expr {$p + 0.105}] [expr {$r - 0.3}] $line(t1)
+        rect li [expr {$r - 0.385}] [expr {$spad - 0.085}] [expr {$r + 0.085}] [expr {$line(t1) + 0.085}]
+        mcon_at [expr {$r - 0.3}] $line(t1)
+
+        # en over metal2, from the inverter gates to the nmos switch
+        rect li [expr {$p - 0.435}] [expr {$line(t3) - 0.085}] $p [expr {$line(t3) + 0.085}]
+        via_stack [expr {$p - 0.35}] $line(t3)
+        rect li [expr {$r - 0.065}] [expr {$line(t3) - 0.085}] [expr {$r + 0.105}] [expr {$wpad + 0.085}]
+        rect li [expr {$r - 0.385}] [expr {$line(t3) - 0.085}] [expr {$r + 0.105}] [expr {$line(t3) + 0.085}]
+        via_stack [expr {$r - 0.3}] $line(t3)
+        hwire metal2 [expr {min($en_x, $p - 0.35)}] [expr {$r - 0.3}] $line(t3) 0.14
+    } else {
+        set p [expr {$r + 1.1}]
+        lassign [pair $lpm $lpw $lpl $lnm $lnw $lnl $p 0] e1 f1 epad fpad
+        strip [expr {$p + 0.22}] $line(base) $line(yi)
+        vss_strip [expr {$p + 0.22}] $f1
+        strip [expr {$p - 0.22}] $e1 $line(yn)
+
+        # en_n over li at the pad, en over li at the nmos pads
+        rect li [expr {$r - 0.175}] [expr {$spad - 0.085}] [expr {$p - 0.265}] [expr {$spad + 0.085}]
+        mcon_at [expr {$p - 0.35}] $spad
+        rect li [expr {$r - 0.065}] [expr {min($wpad, $fpad) - 0.085}] [expr {$p + 0.785}] [expr {max($wpad, $fpad) + 0.085}]
+        via_stack [expr {$p + 0.7}] $fpad
+        rect metal2 [expr {$p + 0.55}] $fpad [expr {$p + 0.85}] $line(cal)
+        via2_at [expr {$p + 0.7}] $line(cal)
+        set line(cal_end) [expr {$p + 0.7}]
+    }
+    return [expr {$r + 0.32}]
+}
+
+# placement along the line
+set old_top [expr {$line(base) - 1.5}]
+set taps {}
+set line(starve) {}
+set x_mode [expr {$xmin + 3.5}]
+set x_dmux [expr {$x_mode + 2.1}]
+
+# mode select
+lassign $size(logic_p) lpm lpw lpl
+lassign $size(logic_n) lnm lnw lnl
+lassign [pair $lpm $lpw $lpl $lnm $lnw $lnl $x_mode 0] e1 f1
+strip [expr {$x_mode - 0.22}] $line(base) $line(yi)
+vss_strip [expr {$x_mode - 0.22}] $f1
+strip [expr {$x_mode + 0.22}] $e1 $line(yn)
+via1_at [expr {$x_mode + 0.22}] $line(t3)
+hwire metal1 [expr {$x_mode + 0.22}] [expr {$x_dmux - 1.45}] $line(t3) 0.13
+rect li [expr {$x_mode - 0.435}] [expr {$line(t4) - 0.085}] $x_mode [expr {$line(t4) + 0.085}]
+via_stack [expr {$x_mode - 0.35}] $line(t4)
+
+# dmux, the cells, calmux
+set out [mux $x_dmux left [expr {$x_mode + 0.22}]]
+set x [expr {$out + 1.88}]
+output $out $x 1
+for {set i 1} {$i <= 7} {incr i} {
+    set out [delay_cell $x]
+    set x [expr {$out + 1.88}]
+    output $out $x [expr {$i < 7}]
+}
+set x_return [mux $x right 0]
+
+# inputs at the left edge
+hwire metal2 $xmin [expr {$x_dmux - 0.3}] $line(t2) 0.14
+via1_at [expr {$x_dmux - 0.3}] $line(t2)
+hwire metal2 $xmin [expr {$x_mode - 0.35}] $line(t4) 0.14
+set x_cal [expr {$xmin + 0.5}]
+via2_at $x_cal $line(t4)
+rect metal3 [expr {$x_cal - 0.19}] [expr {$line(t4) - 0.19}] [expr {$x_cal + 0.19}] [expr {$line(cal) + 0.15}]
+hwire metal3 [expr {$x_cal - 0.19}] $line(cal_end) $line(cal) 0.15
+
+# ring return from calmux to tap0, and the tap risers
+via1_at $x_return $line(t4)
+rect metal2 [expr {$x_return - 0.15}] $line(t4) [expr {$x_return + 0.15}] [expr {$line(return) + 0.15}]
+via2_at $x_return $line(return)
+hwire metal3 [lindex $taps 0] $x_return $line(return) 0.15
+via2_at [lindex $taps 0] $line(return)
+foreach x $taps {
+    rect metal2 [expr {$x - 0.15}] $line(t4) [expr {$x + 0.15}] $top
+}
+
+# vbp bus, fed from the diode below
+set vbp_x [lmap x $line(starve) {expr {$x + 0.48}}]
+hwire metal2 [expr {min([tcl::mathfunc::min {*}$vbp_x], $x_vbp)}] \
+    [expr {max([tcl::mathfunc::max {*}$vbp_x], $x_vbp)}] $line(vbp_pad) 0.15
+rect metal3 [expr {$x_vbp - 0.19}] [expr {$old_top - 0.4}] [expr {$x_vbp + 0.19}] [expr {$line(vbp_pad) + 0.19}]
+via2_at $x_vbp $line(vbp_pad)
+
+# well, taps and rails
+set x_left [expr {$x_mode - 1.5}]
+set x_right [expr {$x_return + 3.0}]
+rect nwell $x_left [expr {$line(base) - 0.3}] $x_right [expr {$line(yi) + 4.4}]
+set y [expr {$line(base) + 0.3}]
+rect nsd [expr {$x_left + 0.3}] [expr {$y - 0.205}] [expr {$x_right - 0.3}] [expr {$y + 0.205}]
+rect li [expr {$x_left + 0.34}] [expr {$y - 0.085}] [expr {$x_right - 0.34}] [expr {$y + 0.085}]
+rect nsc [expr {$x_left + 0.42}] [expr {$y - 0.085}] [expr {$x_right - 0.42}] [expr {$y + 0.085}]
+box values [expr {$x_left + 0.42}]um [expr {$y - 0.085}]um [expr {$x_right - 0.42}]um [expr {$y + 0.085}]um
+sky130::mcon_draw
+hwire metal1 $xmin $xmax $y 0.3
+set y $line(vss)
+box values [expr {$x_left + 0.42}]um [expr {$y - 0.085}]um [expr {$x_right - 0.42}]um [expr {$y + 0.085}]um
+sky130::subconn_draw
+sky130::mcon_draw
+hwire metal1 $xmin $xmax $y 0.3
+
+# supply risers from the bias rows
+foreach {net x y} [list VDD [expr {$xmin + 1.6}] [expr {$line(base) + 0.3}] \
+        VDD [expr {$xmax - 1.6}] [expr {$line(base) + 0.3}] VSS [expr {$xmax - 0.8}] $line(vss)] {
+    rect metal3 [expr {$x - 0.19}] [expr {$old_top - 0.4}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    via2_at $x $y
+    via1_at $x $y
+}
+
+# ports of the line
+foreach {net x y layer} [list pw_n [expr {$xmin + 0.2}] $line(t2) metal2 cal [expr {$xmin + 0.2}] $line(t4) metal2] {
+    box values [expr {$x - 0.2}]um [expr {$y - 0.14}]um [expr {$x + 0.2}]um [expr {$y + 0.14}]um
+    label $net c $layer
+    port make [expr {[lsearch $port_order $net] + 1}]
+}
+foreach x $taps net {tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7} {
+    box values [expr {$x - 0.15}]um [expr {$top - 0.4}]um [expr {$x + 0.15}]um ${top}um
+    label $net c metal2
+    port make [expr {[lsearch $port_order $net] + 1}]
+}
+
+puts "LINE [lsort -stride 2 [array get line]]"
 puts "mt_core: [format %.2f [expr {$xmax - $xmin}]] um by [format %.2f $top] um"
 select top cell
 writeall force
