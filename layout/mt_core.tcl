@@ -511,13 +511,13 @@ proc via_stack {x y} {
 }
 
 # a kit device without a ring, placed by the bottom of its diffusion
-proc fet {model w l nf gate x ybot} {
+proc fet {model w l nf gate x ybot {vias {}}} {
     global fet_cell fet_box
-    set key $model,$w,$l,$nf,$gate
+    set key $model,$w,$l,$nf,$gate,$vias
     if {![info exists fet_cell($key)]} {
         if {$gate eq "up"} { set contacts {topc 1 botc 0} } else { set contacts {topc 0 botc 1} }
         set c [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf \
-            guard 0 viagate 0 {*}$contacts]
+            guard 0 viagate 0 {*}$contacts {*}$vias]
         load $c
         box values -20um -20um 20um 20um
         select area [expr {[string match p* $model] ? "pdiff" : "ndiff"}]
@@ -560,6 +560,10 @@ foreach {name dy} {t1 4.65 t2 5.15 t3 5.65 t4 6.1 yn 6.9} {
 }
 set line(vdd_bar) [expr {$line(yi) - 0.3}]
 set line(stop) [expr {$line(ys) + [lindex $size(starve) 1] / 2.0}]
+
+# strips contacted at one end only, where their link leaves
+set line(vias_down) {viadrn +10 viasrc +10}
+set line(vias_up) {viadrn -10 viasrc -10}
 set line(vss) [expr {$line(yn) + 2.2}]
 set line(cal) [expr {$line(yn) + 3.1}]
 set line(return) [expr {$line(yn) + 3.9}]
@@ -569,21 +573,21 @@ set top [expr {$line(yn) + 4.5}]
 proc starve {x} {
     global size line
     lassign $size(starve) model w l
-    lassign [fet $model [expr {$w / 2.0}] $l 2 up $x $line(ys)] y0 y1 pad
+    lassign [fet $model [expr {$w / 2.0}] $l 2 up $x $line(ys) {viadrn +10 viasrc -10}] y0 y1 pad
     set pitch [expr {$l + 0.29}]
     rect li [expr {$x - $pitch + 0.145}] [expr {$pad - 0.085}] [expr {$x + $pitch - 0.145}] [expr {$pad + 0.085}]
     via_stack [expr {$x + 0.48}] $pad
-    foreach side {-1 1} { strip [expr {$x + $side * $pitch}] $line(base) $y0 }
-    strip $x $y1 $line(yi)
+    foreach side {-1 1} { strip [expr {$x + $side * $pitch}] $line(base) [expr {$y0 + 0.2}] }
+    strip $x [expr {$y1 - 0.2}] [expr {$line(yi) + 0.2}]
     set line(vbp_pad) $pad
     lappend line(starve) $x
 }
 
 # a pmos above an nmos with joined gates; the pmos strips are left and right
-proc pair {pmodel pw pl nmodel nw nl x {shift 0.1}} {
+proc pair {pmodel pw pl nmodel nw nl x {shift 0.1} {pvias {}} {nvias {}}} {
     global line
-    lassign [fet $pmodel $pw $pl 1 up $x $line(yi)] p0 p1 ppad
-    lassign [fet $nmodel $nw $nl 1 down [expr {$x + $shift}] $line(yn)] n0 n1 npad
+    lassign [fet $pmodel $pw $pl 1 up $x $line(yi) $pvias] p0 p1 ppad
+    lassign [fet $nmodel $nw $nl 1 down [expr {$x + $shift}] $line(yn) $nvias] n0 n1 npad
     gate_li [expr {$x + ($shift > 0 ? 0.055 : 0)}] [expr {$ppad - 0.085}] [expr {$npad + 0.085}]
     return [list $p1 $n1 $ppad $npad]
 }
@@ -593,11 +597,11 @@ proc load_pair {kind x} {
     global size line
     lassign $size(${kind}_p) pm pw pl
     lassign $size(${kind}_n) nm nw nl
-    lassign [pair $pm $pw $pl $nm $nw $nl $x 0] p1 n1
+    lassign [pair $pm $pw $pl $nm $nw $nl $x 0 $line(vias_down) $line(vias_up)] p1 n1
     foreach side {-1 1} {
         set xs [expr {$x + $side * ($pl + 0.29) / 2.0}]
-        strip $xs $line(yi) [expr {$line(vdd_bar) - 0.115}]
-        strip $xs $n1 $line(vss)
+        strip $xs [expr {$line(yi) + 0.2}] [expr {$line(vdd_bar) - 0.115}]
+        vss_strip $xs $n1
     }
 }
 
@@ -608,7 +612,7 @@ proc vdd_bar {x0 x1} {
 
 proc vss_strip {x top} {
     global line
-    strip $x $top $line(vss)
+    strip $x [expr {$top - 0.2}] $line(vss)
 }
 
 # input stage at x: pmos strips sp (left) and drain (right), nmos under it
@@ -618,9 +622,9 @@ proc stage {x} {
     lassign $size(input_p) pm pw pl
     lassign $size(input_n) nm nw nl
     starve [expr {$x - 0.32}]
-    lassign [pair $pm $pw $pl $nm $nw $nl $x] p1 n1
+    lassign [pair $pm $pw $pl $nm $nw $nl $x 0.1 {viadrn +10 viasrc -10} {viadrn -10 viasrc +10}] p1 n1
     vss_strip [expr {$x - 0.12}] $n1
-    strip [expr {$x + 0.32}] $p1 $line(yn)
+    strip [expr {$x + 0.32}] [expr {$p1 - 0.2}] [expr {$line(yn) + 0.2}]
 }
 
 # input of a stage: a stub left of its gate strap, met by the driving runner
@@ -659,7 +663,7 @@ proc output {x next copy {riser 1}} {
         load_pair divider [expr {$x + 0.78}]
         mcon_at [expr {$x + 0.78}] $line(t2)
         vdd_bar [expr {$x + 0.445}] [expr {$x + 1.115}]
-        strip [expr {$x + 0.77}] $line(stop) $line(vdd_bar)
+        strip [expr {$x + 0.77}] $line(ys) $line(vdd_bar)
     }
     if {$riser} {
         via1_at $x $line(t4)
@@ -674,7 +678,7 @@ proc mux {q side en_x} {
     starve [expr {$q - 0.32}]
     lassign $size(input_p) pm pw pl
     lassign $size(input_n) nm nw nl
-    lassign [pair $pm $pw $pl $nm $nw $nl $q] p1 n1
+    lassign [pair $pm $pw $pl $nm $nw $nl $q 0.1 {viadrn +10} {viadrn -10}] p1 n1
     vss_strip [expr {$q - 0.12}] $n1
     input_stub $q
 
@@ -692,8 +696,7 @@ proc mux {q side en_x} {
     if {$side eq "left"} {
         set p [expr {$q - 1.1}]
         lassign [pair $lpm $lpw $lpl $lnm $lnw $lnl $p 0] e1 f1 epad fpad
-        strip [expr {$p - 0.22}] [expr {$line(stop) - 0.1}] $line(yi)
-        rect metal1 [expr {$q - 1.435}] [expr {$line(stop) - 0.1}] [expr {$q - 0.995}] [expr {$line(stop) + 0.15}]
+        strip [expr {$p - 0.22}] $line(base) $line(yi)
         vss_strip [expr {$p - 0.22}] $f1
         strip [expr {$p + 0.22}] $e1 $line(yn)
 
