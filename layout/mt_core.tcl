@@ -46,6 +46,11 @@ proc via1_at {x y} {
     sky130::via1_draw
 }
 
+proc via3_at {x y} {
+    box values [expr {$x - 0.16}]um [expr {$y - 0.16}]um [expr {$x + 0.16}]um [expr {$y + 0.16}]um
+    sky130::via3_draw
+}
+
 proc via2_at {x y} {
     box values [expr {$x - 0.14}]um [expr {$y - 0.14}]um [expr {$x + 0.14}]um [expr {$y + 0.14}]um
     sky130::via2_draw
@@ -565,9 +570,9 @@ set line(stop) [expr {$line(ys) + [lindex $size(starve) 1] / 2.0}]
 set line(vias_down) {viadrn +10 viasrc +10}
 set line(vias_up) {viadrn -10 viasrc -10}
 set line(vss) [expr {$line(yn) + 2.2}]
-set line(cal) [expr {$line(yn) + 3.1}]
-set line(return) [expr {$line(yn) + 3.9}]
-set top [expr {$line(yn) + 4.5}]
+set line(cal) [expr {$line(ys) + 2.0}]
+set line(return) [expr {$line(yn) + 3.1}]
+set top [expr {$line(yn) + 3.7}]
 
 # starve device: fingers joined at the pad, vbp taken at the right pad
 proc starve {x} {
@@ -597,7 +602,9 @@ proc load_pair {kind x} {
     global size line
     lassign $size(${kind}_p) pm pw pl
     lassign $size(${kind}_n) nm nw nl
-    lassign [pair $pm $pw $pl $nm $nw $nl $x 0 $line(vias_down) $line(vias_up)] p1 n1
+    lassign [pair $pm $pw $pl $nm $nw $nl $x 0 $line(vias_down) $line(vias_up)] p1 n1 ppad npad
+    set line(copy_pad) [expr {$ppad - 0.085}]
+    set line(copy_npad) [expr {$npad + 0.085}]
     foreach side {-1 1} {
         set xs [expr {$x + $side * ($pl + 0.29) / 2.0}]
         strip $xs [expr {$line(yi) + 0.2}] [expr {$line(vdd_bar) - 0.115}]
@@ -659,7 +666,12 @@ proc delay_cell {x} {
 proc output {x next copy {riser 1}} {
     global line taps
     hwire metal1 [expr {$x - 0.115}] [expr {$next - 0.3}] $line(t2)
-    if {$copy} {
+    # tap7 drives the divider itself and gets the strap of a copy alone, so
+    # that its wire matches the other taps
+    if {$copy == 0} {
+        rect li [expr {$x + 0.695}] $line(copy_pad) [expr {$x + 0.865}] $line(copy_npad)
+        mcon_at [expr {$x + 0.78}] $line(t2)
+    } else {
         load_pair divider [expr {$x + 0.78}]
         mcon_at [expr {$x + 0.78}] $line(t2)
         vdd_bar [expr {$x + 0.445}] [expr {$x + 1.115}]
@@ -713,7 +725,7 @@ proc mux {q side en_x} {
         via_stack [expr {$r - 0.3}] $line(t3)
         hwire metal2 [expr {min($en_x, $p - 0.35)}] [expr {$r - 0.3}] $line(t3) 0.14
     } else {
-        set p [expr {$r + 1.1}]
+        set p [expr {$r + 1.6}]
         lassign [pair $lpm $lpw $lpl $lnm $lnw $lnl $p 0] e1 f1 epad fpad
         strip [expr {$p + 0.22}] $line(base) $line(yi)
         vss_strip [expr {$p + 0.22}] $f1
@@ -724,9 +736,9 @@ proc mux {q side en_x} {
         mcon_at [expr {$p - 0.35}] $spad
         rect li [expr {$r - 0.065}] [expr {min($wpad, $fpad) - 0.085}] [expr {$p + 0.785}] [expr {max($wpad, $fpad) + 0.085}]
         via_stack [expr {$p + 0.7}] $fpad
-        rect metal2 [expr {$p + 0.55}] $fpad [expr {$p + 0.85}] $line(cal)
-        via2_at [expr {$p + 0.7}] $line(cal)
-        set line(cal_end) [expr {$p + 0.7}]
+        via2_at [expr {$p + 0.7}] $fpad
+        rect metal3 [expr {$p + 0.51}] [expr {$line(cal) - 0.15}] [expr {$p + 0.89}] $fpad
+        set line(cal_end) [expr {$p + 0.89}]
     }
     return [expr {$r + 0.32}]
 }
@@ -767,15 +779,18 @@ via1_at [expr {$x_dmux - 0.3}] $line(t2)
 hwire metal2 $xmin [expr {$x_mode - 0.35}] $line(t4) 0.14
 set x_cal [expr {$xmin + 0.5}]
 via2_at $x_cal $line(t4)
-rect metal3 [expr {$x_cal - 0.19}] [expr {$line(t4) - 0.19}] [expr {$x_cal + 0.19}] [expr {$line(cal) + 0.15}]
+rect metal3 [expr {$x_cal - 0.19}] [expr {$line(cal) - 0.15}] [expr {$x_cal + 0.19}] [expr {$line(t4) + 0.19}]
 hwire metal3 [expr {$x_cal - 0.19}] $line(cal_end) $line(cal) 0.15
 
 # ring return from calmux to tap0, and the tap risers
 via1_at $x_return $line(t4)
 rect metal2 [expr {$x_return - 0.15}] $line(t4) [expr {$x_return + 0.15}] [expr {$line(return) + 0.15}]
-via2_at $x_return $line(return)
-hwire metal3 [lindex $taps 0] $x_return $line(return) 0.15
-via2_at [lindex $taps 0] $line(return)
+foreach x [list $x_return [lindex $taps 0]] {
+    via2_at $x $line(return)
+    via3_at $x $line(return)
+    rect metal3 [expr {$x - 0.25}] [expr {$line(return) - 0.25}] [expr {$x + 0.25}] [expr {$line(return) + 0.25}]
+}
+hwire metal4 [expr {[lindex $taps 0] - 0.2}] [expr {$x_return + 0.2}] $line(return) 0.2
 foreach x $taps {
     rect metal2 [expr {$x - 0.15}] $line(t4) [expr {$x + 0.15}] $top
 }
@@ -784,8 +799,8 @@ foreach x $taps {
 set vbp_x [lmap x $line(starve) {expr {$x + 0.48}}]
 hwire metal2 [expr {min([tcl::mathfunc::min {*}$vbp_x], $x_vbp)}] \
     [expr {max([tcl::mathfunc::max {*}$vbp_x], $x_vbp)}] $line(vbp_pad) 0.15
-rect metal3 [expr {$x_vbp - 0.19}] [expr {$old_top - 0.4}] [expr {$x_vbp + 0.19}] [expr {$line(vbp_pad) + 0.19}]
-via2_at $x_vbp $line(vbp_pad)
+via2_at $x_vbp [expr {$old_top - 0.2}]
+rect metal2 [expr {$x_vbp - 0.15}] [expr {$old_top - 0.2}] [expr {$x_vbp + 0.15}] $line(vbp_pad)
 
 # well, taps and rails
 set x_left [expr {$x_mode - 1.5}]
