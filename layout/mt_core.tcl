@@ -666,11 +666,11 @@ proc delay_cell {x} {
 proc output {x next copy {riser 1}} {
     global line taps
     hwire metal1 [expr {$x - 0.115}] [expr {$next - 0.3}] $line(t2)
-    # tap7 drives the divider itself and gets the strap of a copy alone, so
-    # that its wire matches the other taps
+    # tap7 drives the divider itself; the strap of a copy alone, with a
+    # metal1 stub along it, gives it the wire of the other taps
     if {$copy == 0} {
         rect li [expr {$x + 0.695}] $line(copy_pad) [expr {$x + 0.865}] $line(copy_npad)
-        mcon_at [expr {$x + 0.78}] $line(t2)
+        strip [expr {$x + 0.78}] $line(yi) [expr {$line(vss) - 0.45}]
     } else {
         load_pair divider [expr {$x + 0.78}]
         mcon_at [expr {$x + 0.78}] $line(t2)
