@@ -790,7 +790,7 @@ foreach x [list $x_return [lindex $taps 0]] {
     via3_at $x $line(return)
     rect metal3 [expr {$x - 0.25}] [expr {$line(return) - 0.25}] [expr {$x + 0.25}] [expr {$line(return) + 0.25}]
 }
-hwire metal4 [expr {[lindex $taps 0] - 0.2}] [expr {$x_return + 0.2}] $line(return) 0.2
+hwire metal4 [expr {[lindex $taps 0] - 0.2}] [expr {$x_return + 0.2}] $line(return) 0.15
 foreach x $taps {
     rect metal2 [expr {$x - 0.15}] $line(t4) [expr {$x + 0.15}] $top
 }
