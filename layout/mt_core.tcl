@@ -68,7 +68,7 @@ set channels {a0 a1 a2 b mid top}
 
 # tracks held at a fixed place in a channel: bottom and top lists
 array set fixed_low {a0 {VSS} a1 {VSS} a2 {} b {VSS} mid {VSS} top {VDD}}
-array set fixed_high {a0 {} a1 {} a2 {VSS} b {VSS} mid {VDD vbp VDD} top {}}
+array set fixed_high {a0 {} a1 {} a2 {VSS} b {VSS} mid {} top {}}
 
 foreach {name kind side sd gate} $rows {
     set row_kind($name) $kind
@@ -463,7 +463,7 @@ riser VDD [expr {$xmax - 1.6}] a0 edge
 set port_order {pw_n cal code3 code2 code1 code0 vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 VDD VSS}
 foreach {net chan side} {
     code3 mid right  code2 mid right  code1 mid right  code0 mid right
-    vbn a0 right  vbp mid right
+    vbn a0 right
     VDD top left  VSS b left
 } {
     port_at $net $chan $side
@@ -797,8 +797,7 @@ foreach x $taps {
 
 # vbp bus, fed from the diode below
 set vbp_x [lmap x $line(starve) {expr {$x + 0.48}}]
-hwire metal2 [expr {min([tcl::mathfunc::min {*}$vbp_x], $x_vbp)}] \
-    [expr {max([tcl::mathfunc::max {*}$vbp_x], $x_vbp)}] $line(vbp_pad) 0.15
+hwire metal2 $xmin [expr {max([tcl::mathfunc::max {*}$vbp_x], $x_vbp)}] $line(vbp_pad) 0.15
 via2_at $x_vbp [expr {$old_top - 0.2}]
 rect metal2 [expr {$x_vbp - 0.15}] [expr {$old_top - 0.2}] [expr {$x_vbp + 0.15}] $line(vbp_pad)
 
@@ -828,7 +827,8 @@ foreach {net x y} [list VDD [expr {$xmin + 1.6}] [expr {$line(base) + 0.3}] \
 }
 
 # ports of the line
-foreach {net x y layer} [list pw_n [expr {$xmin + 0.2}] $line(t2) metal2 cal [expr {$xmin + 0.2}] $line(t4) metal2] {
+foreach {net x y layer} [list pw_n [expr {$xmin + 0.2}] $line(t2) metal2 cal [expr {$xmin + 0.2}] $line(t4) metal2 \
+        vbp [expr {$xmin + 0.2}] $line(vbp_pad) metal2] {
     box values [expr {$x - 0.2}]um [expr {$y - 0.14}]um [expr {$x + 0.2}]um [expr {$y + 0.14}]um
     label $net c $layer
     port make [expr {[lsearch $port_order $net] + 1}]
