@@ -390,6 +390,7 @@ proc column {area upper lower {min 0}} {
 }
 
 proc bit_switch {k} {
+    global feed
     set code code$k
     set code_n code${k}_n
     set gate gate$k
@@ -397,47 +398,47 @@ proc bit_switch {k} {
     set x2 [column main [list logic_p [list vcas $gate $code]] [list logic_n [list VSS $gate $code]]]
     column main {} [list logic_n [list vcas $gate $code_n]]
     riser $code_n $x1 b top
-    riser $gate $x2 a2 top
+    riser $gate $x2 a0 top
+    set feed($gate) $x2
 }
 
-# dac array: a ring of dummies at the ends, units and legs common-centroid about bit 0
-proc array_column {kind index} {
+# dac array, below the channels: units in one row with their cascodes above
+# them, common-centroid about bit 0, dummy columns at the ends and a dummy
+# row above and below. A column gives its unit's drain and its cascode gate;
+# an empty gate is a dummy cascode.
+proc dac_column {kind} {
     switch $kind {
-        D { set upper {cascode {VSS VSS VSS}}; set lower {unit {VSS VSS VSS}} }
-        L { set upper {cascode {VSS VSS VSS}}; set lower [list unit {VSS vbp vbn}] }
-        F { set upper [list cascode [list vbn xf_$index vcas]]; set lower [list unit [list VSS xf_$index vbn]] }
-        default {
-            set bit [string index $kind 1]
-            set upper [list cascode [list vbn x${bit}_$index gate$bit]]
-            set lower [list unit [list VSS x${bit}_$index vbn]]
-        }
+        D { return {VSS {}} }
+        L { return {vbp {}} }
+        F { return {cascode vcas} }
+        default { return [list cascode gate[string index $kind 1]] }
     }
-    column array $upper $lower
 }
 
 set half_array {L F b3 L b2 b3 L F b1 L b3 b2 L F b3 L L F}
 set array_order [concat D D $half_array b0 [lreverse [lreplace $half_array end end L]] D D]
+foreach kind $array_order { incr used($kind) }
+foreach {kind count} {F 7 b0 1 b1 2 b2 4 b3 8 L 15} {
+    if {$used($kind) != $count} { error "array holds $used($kind) of $kind, not $count" }
+}
+set xmin -3.0
+set dac(pitch) 2.85
+set dac(x0) [expr {$xmin + 4.0}]
+set dac(last) [expr {$dac(x0) + ([llength $array_order] - 1) * $dac(pitch)}]
+set dac(joint) [expr {$dac(last) + 2.7}]
+set dac(strap) [list [expr {$dac(x0) - 2.2}] [expr {$dac(joint) + 0.9}]]
 
 # bias rows, below the line
 for {set k 0} {$k < 4} {incr k} { bit_switch $k }
 set x_vbp [column main [list diode_p {VDD vbp vbp}] {}]
-riser vbp $x_vbp a1 edge
+riser vbp $x_vbp a0 edge
+set feed(vbp) $x_vbp
 riser vcas [column main {} {} 1.0] a2 top
-
-foreach kind $array_order {
-    if {![info exists used($kind)]} { set used($kind) 0 }
-    array_column $kind $used($kind)
-    incr used($kind)
-}
-foreach {kind count} {F 7 b0 1 b1 2 b2 4 b3 8 L 15} {
-    if {$used($kind) != $count} { error "array holds $used($kind) of $kind, not $count" }
-}
-set x_vbn [expr {$cursor(array) + 0.5}]
-set cursor(array) [expr {$cursor(array) + 1.5}]
-riser vbn $x_vbn a0 a1
+set cursor(array) $cursor(main)
 column array {cas_diode {vcas VSS vcas}} {}
 set x_vcas [column array {cas_cap {VSS VSS vcas}} {}]
 riser vcas $x_vcas a0 a2
+set feed(vcas) $x_vcas
 
 # cascode bias resistor, folded to fit beside the array. The kit's cell loses
 # 3.25 um of body length to its end contacts, so each segment is lengthened,
@@ -453,8 +454,7 @@ set res(end) [expr {($res(segments) - 1) / 2.0 * $res(pitch)}]
 set cursor(array) [expr {$res(x) + $res(half) + $ring_gap}]
 
 # edges and end risers
-set xmin -3.0
-set xmax [expr {max($cursor(main), $cursor(array)) + 2.0}]
+set xmax [expr {max($cursor(main), $cursor(array), [lindex $dac(strap) 1]) + 2.0}]
 riser VSS [expr {$xmin + 0.8}] a0 mid
 riser VDD [expr {$xmin + 1.6}] mid edge
 riser VSS [expr {$xmax - 0.8}] a0 edge
@@ -463,7 +463,6 @@ riser VDD [expr {$xmax - 1.6}] a0 edge
 set port_order {pw_n cal code3 code2 code1 code0 vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 VDD VSS}
 foreach {net chan side} {
     code3 mid right  code2 mid right  code1 mid right  code0 mid right
-    vbn a0 right
     VDD top left  VSS b left
 } {
     port_at $net $chan $side
@@ -839,7 +838,139 @@ foreach x $taps net {tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7} {
     port make [expr {[lsearch $port_order $net] + 1}]
 }
 
-puts "LINE [lsort -stride 2 [array get line]]"
+# dac array, from its top rail down
+set dac(top_rail) -1.2
+set dac(yv1) [expr {$dac(top_rail) - 0.95}]
+set dac(bus) [expr {$dac(yv1) - 1.5}]
+set dac(t0) [expr {$dac(bus) - 3.4}]
+set dac(yc1) [expr {$dac(t0) - 0.8}]
+set dac(yc0) [expr {$dac(yc1) - 1.0}]
+set dac(yu1) [expr {$dac(yc0) - 0.8}]
+set dac(yu0) [expr {$dac(yu1) - 1.0}]
+set dac(vss) [expr {$dac(yu0) - 1.0}]
+set dac(vbp) [expr {$dac(yu0) - 1.6}]
+set dac(yd1) [expr {$dac(yu0) - 2.3}]
+set dac(yd0) [expr {$dac(yd1) - 1.0}]
+set dac(bottom_rail) [expr {$dac(yd0) - 0.95}]
+
+# cascode gate tracks: VSS for the dummies, then the gate nets in order
+set gate_nets {}
+foreach kind $array_order {
+    set gate [lindex [dac_column $kind] 1]
+    if {$gate ne "" && $gate ni $gate_nets} { lappend gate_nets $gate }
+}
+set gate_nets [concat VSS [lsort $gate_nets]]
+foreach net $gate_nets {
+    set dac_track($net) [expr {$dac(t0) + 0.56 * [lsearch $gate_nets $net]}]
+    set dac_span($net) {}
+}
+set dac_track(vbp) $dac(vbp)
+set dac_span(vbp) {}
+
+lassign $size(unit) umodel uw ul
+lassign $size(cascode) cmodel cw cl
+set ustrip [expr {($ul + 0.29) / 2.0}]
+set cstrip [expr {($cl + 0.29) / 2.0}]
+set drains {}
+set bar {}
+set c 0
+foreach kind $array_order {
+    set ux [expr {$dac(x0) + $c * $dac(pitch)}]
+    set cx [expr {$ux + $ustrip + $cstrip}]
+    lassign [dac_column $kind] drain gate
+    incr c
+
+    # dummy rows, every terminal on VSS
+    lassign [fet $umodel $uw $ul 1 down $ux $dac(yd0)] y0 y1 pad
+    gate_li $ux $dac(bottom_rail) $pad 0.1
+    foreach side {-1 1} { strip [expr {$ux + $side * $ustrip}] $dac(bottom_rail) [expr {$y0 + 0.2}] }
+    lassign [fet $cmodel $cw $cl 1 up $cx [expr {$dac(yv1) - $cw}]] y0 y1 pad
+    gate_li $cx $pad $dac(top_rail) 0.1
+    foreach side {-1 1} { strip [expr {$cx + $side * $cstrip}] [expr {$y1 - 0.2}] $dac(top_rail) }
+
+    # unit, source on the VSS track
+    if {$kind eq "D"} {
+        lassign [fet $umodel $uw $ul 1 up $ux $dac(yu0)] y0 y1 pad
+        mcon_at [expr {$ux + 0.9}] $pad
+    } else {
+        lassign [fet $umodel $uw $ul 1 down $ux $dac(yu0)] y0 y1 pad
+        lappend bar $ux
+        set dac(pad) $pad
+    }
+    strip [expr {$ux - $ustrip}] $dac(vss) [expr {$y0 + 0.2}]
+    via1_at [expr {$ux - $ustrip}] $dac(vss)
+    if {$drain eq "vbp"} {
+        strip [expr {$ux + $ustrip}] $dac(vbp) [expr {$y0 + 0.2}]
+        via1_at [expr {$ux + $ustrip}] $dac(vbp)
+        lappend dac_span(vbp) [expr {$ux + $ustrip}]
+    } else {
+        strip [expr {$ux + $ustrip}] [expr {$y1 - 0.2}] [expr {$dac(yc0) + 0.2}]
+    }
+
+    # cascode, drain up to the vbn bus, gate onto its track
+    lassign [fet $cmodel $cw $cl 1 up $cx $dac(yc0)] y0 y1 pad
+    if {$gate eq ""} {
+        foreach side {-1 1} {
+            strip [expr {$cx + $side * $cstrip}] [expr {$y1 - 0.2}] $dac(t0)
+            via1_at [expr {$cx + $side * $cstrip}] $dac(t0)
+        }
+        mcon_at [expr {$cx - 0.165}] $pad
+    } else {
+        strip [expr {$cx + $cstrip}] [expr {$y1 - 0.2}] [expr {$dac(bus) + 0.115}]
+        lappend drains [expr {$cx + $cstrip}]
+        mcon_at [expr {$cx - 0.165}] $pad
+        strip [expr {$cx - 0.165}] $pad $dac_track($gate)
+        via1_at [expr {$cx - 0.165}] $dac_track($gate)
+        lappend dac_span($gate) [expr {$cx - 0.165}]
+    }
+}
+
+# vbn: unit gates on li, cascode drains on metal1, joined past the last column
+rect li [expr {[lindex $bar 0] - 0.2}] [expr {$dac(pad) - 0.085}] [expr {$dac(joint) + 0.085}] [expr {$dac(pad) + 0.085}]
+mcon_at $dac(joint) $dac(pad)
+strip $dac(joint) $dac(pad) $dac(bus)
+hwire metal1 [expr {[lindex $drains 0] - 0.115}] [expr {$dac(joint) + 0.115}] $dac(bus)
+via1_at $dac(joint) $dac(bus)
+hwire metal2 $dac(joint) $xmax $dac(bus) 0.14
+
+# tracks, fed from the channels above on metal3
+foreach net [concat $gate_nets vbp] {
+    if {$net eq "VSS"} { continue }
+    set xs $dac_span($net)
+    if {[info exists feed($net)]} {
+        lappend xs $feed($net)
+        via2_at $feed($net) $dac_track($net)
+        rect metal3 [expr {$feed($net) - 0.19}] [expr {$dac_track($net) - 0.2}] \
+            [expr {$feed($net) + 0.19}] [track_y a0 $net]
+    }
+    hwire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $dac_track($net) 0.14
+}
+
+# VSS: rails with taps, tracks, straps at both ends, risers from above
+foreach y [list $dac(vss) $dac(t0)] {
+    hwire metal2 [lindex $dac(strap) 0] [lindex $dac(strap) 1] $y 0.14
+}
+foreach y [list $dac(top_rail) $dac(bottom_rail)] {
+    box values [expr {[lindex $dac(strap) 0] + 0.5}]um [expr {$y - 0.085}]um [expr {[lindex $dac(strap) 1] - 0.5}]um [expr {$y + 0.085}]um
+    sky130::subconn_draw
+    sky130::mcon_draw
+    hwire metal1 $xmin $xmax $y 0.3
+}
+foreach x $dac(strap) {
+    strip $x $dac(bottom_rail) $dac(top_rail)
+    via1_at $x $dac(vss)
+    via1_at $x $dac(t0)
+}
+foreach x [list [expr {$xmin + 0.8}] [expr {$xmax - 0.8}]] {
+    rect metal3 [expr {$x - 0.19}] [expr {$dac(top_rail) - 0.2}] [expr {$x + 0.19}] [track_y a0 VSS]
+    via2_at $x $dac(top_rail)
+    via1_at $x $dac(top_rail)
+}
+
+box values [expr {$xmax - 0.4}]um [expr {$dac(bus) - 0.14}]um ${xmax}um [expr {$dac(bus) + 0.14}]um
+label vbn c metal2
+port make [expr {[lsearch $port_order vbn] + 1}]
+
 puts "mt_core: [format %.2f [expr {$xmax - $xmin}]] um by [format %.2f $top] um"
 select top cell
 writeall force
