@@ -404,14 +404,14 @@ proc bit_switch {k} {
 
 # dac array, below the channels: units in one row with their cascodes above
 # them, common-centroid about bit 0, dummy columns at the ends and a dummy
-# row above and below. A column gives its unit's drain and its cascode gate;
-# an empty gate is a dummy cascode.
+# row above and below. A column gives its unit's drain and its cascode's
+# drain and gate; a dummy cascode has none.
 proc dac_column {kind} {
     switch $kind {
         D { return {VSS {}} }
         L { return {vbp {}} }
-        F { return {cascode vcas} }
-        default { return [list cascode gate[string index $kind 1]] }
+        F { return {cascode {vbn vcas}} }
+        default { return [list cascode [list vbn gate[string index $kind 1]]] }
     }
 }
 
@@ -856,7 +856,7 @@ set dac(bottom_rail) [expr {$dac(yd0) - 0.95}]
 # cascode gate tracks: VSS for the dummies, then the gate nets in order
 set gate_nets {}
 foreach kind $array_order {
-    set gate [lindex [dac_column $kind] 1]
+    set gate [lindex [dac_column $kind] 1 1]
     if {$gate ne "" && $gate ni $gate_nets} { lappend gate_nets $gate }
 }
 set gate_nets [concat VSS [lsort $gate_nets]]
@@ -877,7 +877,9 @@ set c 0
 foreach kind $array_order {
     set ux [expr {$dac(x0) + $c * $dac(pitch)}]
     set cx [expr {$ux + $ustrip + $cstrip}]
-    lassign [dac_column $kind] drain gate
+    lassign [dac_column $kind] drain cascode
+    lassign $cascode cascode_drain gate
+    if {$cascode ne "" && $cascode_drain ne "vbn"} { error "cascode drains reach the vbn bus only" }
     incr c
 
     # dummy rows, every terminal on VSS
@@ -971,8 +973,9 @@ box values [expr {$xmax - 0.4}]um [expr {$dac(bus) - 0.14}]um ${xmax}um [expr {$
 label vbn c metal2
 port make [expr {[lsearch $port_order vbn] + 1}]
 
-puts "mt_core: [format %.2f [expr {$xmax - $xmin}]] um by [format %.2f $top] um"
 select top cell
+lassign [lmap v [box values] {magic::i2u $v}] x1 y1 x2 y2
+puts "mt_core: [format %.2f [expr {$x2 - $x1}]] um by [format %.2f [expr {$y2 - $y1}]] um"
 writeall force
 gds write mt_core.gds
 quit -noprompt
