@@ -59,7 +59,6 @@ proc via2_at {x y} {
 # rows and channels, bottom to top
 #   name  kind  gate side  S/D channel  gate channel
 set rows {
-    mirror  n down a1  a0
     cascode n up   a1  a2
     main_n  n up   b   mid
     main_p  p down top mid
@@ -225,7 +224,7 @@ proc assign_tracks {xmin xmax} {
 proc stack_rows {} {
     global rows channels ntracks row_half row_y chan_y0 chan_y1 track_pitch row_clearance
     set y 0.0
-    set order {a0 mirror a1 cascode a2 b main_n mid main_p top}
+    set order {a0 a1 cascode a2 b main_n mid main_p top}
     foreach item $order {
         if {$item in $channels} {
             set chan_y0($item) $y
@@ -370,13 +369,13 @@ proc draw_all {top} {
     }
 }
 
-# columns: a pmos over an nmos in the main rows, a unit over its cascode in the array
+# columns: a pmos over an nmos in the main rows, one device in the cascode row
 set cursor(main) 0.0
 set cursor(array) 0.0
 
 proc column {area upper lower {min 0}} {
     global cursor ring_gap
-    if {$area eq "main"} { set rows {main_p main_n} } else { set rows {cascode mirror} }
+    if {$area eq "main"} { set rows {main_p main_n} } else { set rows {cascode {}} }
     set half [expr {$min / 2.0}]
     foreach spec [list $upper $lower] {
         if {$spec ne ""} { set half [expr {max($half, [device_half_width [lindex $spec 0]])}] }
@@ -872,7 +871,7 @@ lassign $size(cascode) cmodel cw cl
 set ustrip [expr {($ul + 0.29) / 2.0}]
 set cstrip [expr {($cl + 0.29) / 2.0}]
 set drains {}
-set bar {}
+set gates {}
 set c 0
 foreach kind $array_order {
     set ux [expr {$dac(x0) + $c * $dac(pitch)}]
@@ -896,7 +895,7 @@ foreach kind $array_order {
         mcon_at [expr {$ux + 0.9}] $pad
     } else {
         lassign [fet $umodel $uw $ul 1 down $ux $dac(yu0)] y0 y1 pad
-        lappend bar $ux
+        lappend gates $ux
         set dac(pad) $pad
     }
     strip [expr {$ux - $ustrip}] $dac(vss) [expr {$y0 + 0.2}]
@@ -927,9 +926,11 @@ foreach kind $array_order {
     }
 }
 
-# vbn: unit gates on li, cascode drains on metal1, joined past the last column
-rect li [expr {[lindex $bar 0] - 0.2}] [expr {$dac(pad) - 0.085}] [expr {$dac(joint) + 0.085}] [expr {$dac(pad) + 0.085}]
-mcon_at $dac(joint) $dac(pad)
+# vbn: unit gates on metal2, cascode drains on metal1, joined past the last
+# column
+foreach x $gates { via_stack $x $dac(pad) }
+via1_at $dac(joint) $dac(pad)
+hwire metal2 [expr {[lindex $gates 0] - 0.2}] [expr {$dac(joint) + 0.2}] $dac(pad) 0.14
 strip $dac(joint) $dac(pad) $dac(bus)
 hwire metal1 [expr {[lindex $drains 0] - 0.115}] [expr {$dac(joint) + 0.115}] $dac(bus)
 via1_at $dac(joint) $dac(bus)
