@@ -461,7 +461,7 @@ riser VDD [expr {$xmax - 1.6}] a0 edge
 
 set port_order {pw_n cal code3 code2 code1 code0 vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 VDD VSS}
 foreach {net chan side} {
-    code3 mid right  code2 mid right  code1 mid right  code0 mid right
+    code3 mid left  code2 mid left  code1 mid left  code0 mid left
     VDD top left  VSS b left
 } {
     port_at $net $chan $side

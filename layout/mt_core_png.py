@@ -31,7 +31,8 @@ def main(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(png, 1600, 380)
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(png, 1600, round(1600 * box.height() / box.width()) + 40)
 
 
 if __name__ == "__main__":
