@@ -370,8 +370,10 @@ proc draw_all {top} {
 }
 
 # columns: a pmos over an nmos in the main rows, one device in the cascode row
-set cursor(main) 0.0
-set cursor(array) 0.0
+# the bias rows sit right of the line, the dac array under both
+set bias_left 52.0
+set cursor(main) [expr {$bias_left + 3.0}]
+set cursor(array) $cursor(main)
 
 proc column {area upper lower {min 0}} {
     global cursor ring_gap
@@ -430,7 +432,7 @@ set dac(strap) [list [expr {$dac(x0) - 2.2}] [expr {$dac(joint) + 0.9}]]
 # bias rows, below the line
 for {set k 0} {$k < 4} {incr k} { bit_switch $k }
 set x_vbp [column main [list diode_p {VDD vbp vbp}] {}]
-riser vbp $x_vbp a0 edge
+riser vbp $x_vbp a0 top
 set feed(vbp) $x_vbp
 riser vcas [column main {} {} 1.0] a2 top
 set cursor(array) $cursor(main)
@@ -454,15 +456,15 @@ set cursor(array) [expr {$res(x) + $res(half) + $ring_gap}]
 
 # edges and end risers
 set xmax [expr {max($cursor(main), $cursor(array), [lindex $dac(strap) 1]) + 2.0}]
-riser VSS [expr {$xmin + 0.8}] a0 mid
-riser VDD [expr {$xmin + 1.6}] mid edge
+riser VSS [expr {$bias_left + 0.8}] a0 mid
+riser VDD [expr {$bias_left + 1.6}] mid edge
 riser VSS [expr {$xmax - 0.8}] a0 edge
 riser VDD [expr {$xmax - 1.6}] a0 edge
 
 set port_order {pw_n cal code3 code2 code1 code0 vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 VDD VSS}
 foreach {net chan side} {
-    code3 mid left  code2 mid left  code1 mid left  code0 mid left
-    VDD top left  VSS b left
+    code3 mid right  code2 mid right  code1 mid right  code0 mid right
+    VDD top right  VSS b right
 } {
     port_at $net $chan $side
 }
@@ -478,7 +480,7 @@ foreach p $ports {
     if {$side eq "right"} { lappend pins [list $chan $net $xmax {} riser] }
 }
 add_riser_pins
-assign_tracks $xmin $xmax
+assign_tracks $bias_left $xmax
 set height [stack_rows]
 set top [expr {$height + 1.0}]
 set row_y(resistor) [expr {$chan_y1(a0) + $res(seg) / 2.0 + 0.8}]
@@ -555,7 +557,7 @@ proc hwire {layer x0 x1 y {half 0.115}} {
 }
 
 # vertical levels
-set line(base) [expr {$top + 1.5}]
+set line(base) [expr {$top - 16.9}]
 set line(ys) [expr {$line(base) + 1.2}]
 set line(yi) [expr {$line(ys) + 5.1}]
 foreach {name dy} {t1 4.65 t2 5.15 t3 5.65 t4 6.1 yn 6.9} {
@@ -742,7 +744,6 @@ proc mux {q side en_x} {
 }
 
 # placement along the line
-set old_top [expr {$line(base) - 1.5}]
 set taps {}
 set line(starve) {}
 set x_mode [expr {$xmin + 3.5}]
@@ -793,11 +794,13 @@ foreach x $taps {
     rect metal2 [expr {$x - 0.15}] $line(t4) [expr {$x + 0.15}] $top
 }
 
-# vbp bus, fed from the diode below
+# vbp bus, fed from the legs below on metal3, then on metal2 under the cal
+# track, over a VDD strip between two cells
 set vbp_x [lmap x $line(starve) {expr {$x + 0.48}}]
-hwire metal2 $xmin [expr {max([tcl::mathfunc::max {*}$vbp_x], $x_vbp)}] $line(vbp_pad) 0.15
-via2_at $x_vbp [expr {$old_top - 0.2}]
-rect metal2 [expr {$x_vbp - 0.15}] [expr {$old_top - 0.2}] [expr {$x_vbp + 0.15}] $line(vbp_pad)
+hwire metal2 $xmin [tcl::mathfunc::max {*}$vbp_x] $line(vbp_pad) 0.15
+set line(vbp_feed) [expr {[lindex $taps 2] + 0.77}]
+via2_at $line(vbp_feed) [expr {$line(base) - 1.0}]
+rect metal2 [expr {$line(vbp_feed) - 0.15}] [expr {$line(base) - 1.0}] [expr {$line(vbp_feed) + 0.15}] $line(vbp_pad)
 
 # well, taps and rails
 set x_left [expr {$x_mode - 1.5}]
@@ -809,17 +812,21 @@ rect li [expr {$x_left + 0.34}] [expr {$y - 0.085}] [expr {$x_right - 0.34}] [ex
 rect nsc [expr {$x_left + 0.42}] [expr {$y - 0.085}] [expr {$x_right - 0.42}] [expr {$y + 0.085}]
 box values [expr {$x_left + 0.42}]um [expr {$y - 0.085}]um [expr {$x_right - 0.42}]um [expr {$y + 0.085}]um
 sky130::mcon_draw
-hwire metal1 $xmin $xmax $y 0.3
+hwire metal1 $xmin [expr {$bias_left - 1.0}] $y 0.3
 set y $line(vss)
 box values [expr {$x_left + 0.42}]um [expr {$y - 0.085}]um [expr {$x_right - 0.42}]um [expr {$y + 0.085}]um
 sky130::subconn_draw
 sky130::mcon_draw
-hwire metal1 $xmin $xmax $y 0.3
+hwire metal1 $xmin [expr {$bias_left - 1.0}] $y 0.3
+if {$x_right + 1.5 > $bias_left} { error "the line runs into the bias rows" }
 
-# supply risers from the bias rows
-foreach {net x y} [list VDD [expr {$xmin + 1.6}] [expr {$line(base) + 0.3}] \
-        VDD [expr {$xmax - 1.6}] [expr {$line(base) + 0.3}] VSS [expr {$xmax - 0.8}] $line(vss)] {
-    rect metal3 [expr {$x - 0.19}] [expr {$old_top - 0.4}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+# supplies from the bias rows, taken left of their tracks
+foreach {net x chan y} [list VDD [expr {$bias_left - 1.0}] top [expr {$line(base) + 0.3}] \
+        VSS [expr {$bias_left - 1.8}] b $line(vss)] {
+    set yt [track_y $chan $net]
+    hwire metal2 $x [expr {$bias_left + 0.2}] $yt 0.19
+    via2_at $x $yt
+    rect metal3 [expr {$x - 0.19}] [expr {min($y, $yt) - 0.19}] [expr {$x + 0.19}] [expr {max($y, $yt) + 0.19}]
     via2_at $x $y
     via1_at $x $y
 }
@@ -937,6 +944,10 @@ via1_at $dac(joint) $dac(bus)
 hwire metal2 $dac(joint) $xmax $dac(bus) 0.14
 
 # tracks, fed from the channels above on metal3
+lappend dac_span(vbp) $line(vbp_feed)
+via2_at $line(vbp_feed) $dac_track(vbp)
+rect metal3 [expr {$line(vbp_feed) - 0.19}] [expr {$dac_track(vbp) - 0.2}] \
+    [expr {$line(vbp_feed) + 0.19}] [expr {$line(base) - 0.8}]
 foreach net [concat $gate_nets vbp] {
     if {$net eq "VSS"} { continue }
     set xs $dac_span($net)
@@ -964,7 +975,7 @@ foreach x $dac(strap) {
     via1_at $x $dac(vss)
     via1_at $x $dac(t0)
 }
-foreach x [list [expr {$xmin + 0.8}] [expr {$xmax - 0.8}]] {
+foreach x [list [expr {$bias_left + 0.8}] [expr {$xmax - 0.8}]] {
     rect metal3 [expr {$x - 0.19}] [expr {$dac(top_rail) - 0.2}] [expr {$x + 0.19}] [track_y a0 VSS]
     via2_at $x $dac(top_rail)
     via1_at $x $dac(top_rail)
