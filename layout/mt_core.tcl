@@ -56,6 +56,57 @@ proc via2_at {x y} {
     sky130::via2_draw
 }
 
+proc mcon_at {x y} {
+    box values [expr {$x - 0.085}]um [expr {$y - 0.085}]um [expr {$x + 0.085}]um [expr {$y + 0.085}]um
+    sky130::mcon_draw
+}
+
+proc via_stack {x y} {
+    mcon_at $x $y
+    via1_at $x $y
+}
+
+# a kit device without a ring, placed by the bottom of its diffusion
+proc fet {model w l nf gate x ybot {vias {}}} {
+    global fet_cell fet_box
+    set key $model,$w,$l,$nf,$gate,$vias
+    if {![info exists fet_cell($key)]} {
+        if {$gate eq "up"} { set contacts {topc 1 botc 0} } else { set contacts {topc 0 botc 1} }
+        set c [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf \
+            guard 0 viagate 0 {*}$contacts {*}$vias]
+        load $c
+        box values -20um -20um 20um 20um
+        select area [expr {[string match p* $model] ? "pdiff" : "ndiff"}]
+        lassign [lmap v [select bbox] {magic::i2u $v}] dx1 dy1 dx2 dy2
+        select clear
+        select area polycont
+        lassign [lmap v [select bbox] {magic::i2u $v}] px1 py1 px2 py2
+        select clear
+        load mt_core
+        set fet_cell($key) $c
+        set fet_box($key) [list $dy1 $dy2 [expr {($py1 + $py2) / 2.0}]]
+    }
+    lassign $fet_box($key) dy1 dy2 pad
+    set y [expr {$ybot - $dy1}]
+    box values 0 0 0 0
+    getcell $fet_cell($key) child 0 0 parent ${x}um ${y}um
+    return [list $ybot [expr {$y + $dy2}] [expr {$y + $pad}]]
+}
+
+# metal1 over a strip of diffusion, stretched from y0 to y1
+proc strip {x y0 y1} {
+    rect metal1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
+}
+
+# li from a gate pad to a level, a strap between two pads
+proc gate_li {x y0 y1 {half 0.085}} {
+    rect li [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
+}
+
+proc hwire {layer x0 x1 y {half 0.115}} {
+    rect $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
+}
+
 # rows and channels, bottom to top
 #   name  kind  gate side  S/D channel  gate channel
 set rows {
@@ -369,11 +420,12 @@ proc draw_all {top} {
     }
 }
 
-# columns: a pmos over an nmos in the main rows, one device in the cascode row
 # the bias rows sit right of the line, the dac array under both
 set bias_left 52.0
 set cursor(main) [expr {$bias_left + 3.0}]
 set cursor(array) $cursor(main)
+
+# columns: a pmos over an nmos in the main rows, one device in the cascode row
 
 proc column {area upper lower {min 0}} {
     global cursor ring_gap
@@ -429,7 +481,7 @@ set dac(last) [expr {$dac(x0) + ([llength $array_order] - 1) * $dac(pitch)}]
 set dac(joint) [expr {$dac(last) + 2.7}]
 set dac(strap) [list [expr {$dac(x0) - 2.2}] [expr {$dac(joint) + 0.9}]]
 
-# bias rows, below the line
+# bias rows
 for {set k 0} {$k < 4} {incr k} { bit_switch $k }
 set x_vbp [column main [list diode_p {VDD vbp vbp}] {}]
 riser vbp $x_vbp a0 top
@@ -441,7 +493,7 @@ set x_vcas [column array {cas_cap {VSS VSS vcas}} {}]
 riser vcas $x_vcas a0 a2
 set feed(vcas) $x_vcas
 
-# cascode bias resistor, folded to fit beside the array. The kit's cell loses
+# cascode bias resistor, folded to fit under the main rows. The kit's cell loses
 # 3.25 um of body length to its end contacts, so each segment is lengthened,
 # and kept on a 10 nm grid because the generator misdraws lengths off it.
 array set res $cas_res
@@ -501,63 +553,14 @@ foreach side {-1 1} {
     sky130::mcon_draw
 }
 
-# the line: a row above the bias rows, read from bottom to top as the n-tap
-# with its VDD rail, the starve devices, the vbp bus, the pmos row, the gate
-# channel, the nmos row, the p-tap with its VSS rail, and two metal3 tracks
+# the line: a row left of the bias rows, read from bottom to top as the
+# n-tap with its VDD rail, the starve devices with cal over them, the vbp bus,
+# the pmos row, the gate channel, the nmos row, the p-tap with its VSS rail,
+# and the ring return on metal4 at the top edge
 
-proc mcon_at {x y} {
-    box values [expr {$x - 0.085}]um [expr {$y - 0.085}]um [expr {$x + 0.085}]um [expr {$y + 0.085}]um
-    sky130::mcon_draw
-}
-
-proc via_stack {x y} {
-    mcon_at $x $y
-    via1_at $x $y
-}
-
-# a kit device without a ring, placed by the bottom of its diffusion
-proc fet {model w l nf gate x ybot {vias {}}} {
-    global fet_cell fet_box
-    set key $model,$w,$l,$nf,$gate,$vias
-    if {![info exists fet_cell($key)]} {
-        if {$gate eq "up"} { set contacts {topc 1 botc 0} } else { set contacts {topc 0 botc 1} }
-        set c [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf \
-            guard 0 viagate 0 {*}$contacts {*}$vias]
-        load $c
-        box values -20um -20um 20um 20um
-        select area [expr {[string match p* $model] ? "pdiff" : "ndiff"}]
-        lassign [lmap v [select bbox] {magic::i2u $v}] dx1 dy1 dx2 dy2
-        select clear
-        select area polycont
-        lassign [lmap v [select bbox] {magic::i2u $v}] px1 py1 px2 py2
-        select clear
-        load mt_core
-        set fet_cell($key) $c
-        set fet_box($key) [list $dy1 $dy2 [expr {($py1 + $py2) / 2.0}]]
-    }
-    lassign $fet_box($key) dy1 dy2 pad
-    set y [expr {$ybot - $dy1}]
-    box values 0 0 0 0
-    getcell $fet_cell($key) child 0 0 parent ${x}um ${y}um
-    return [list $ybot [expr {$y + $dy2}] [expr {$y + $pad}]]
-}
-
-# metal1 over a strip of diffusion, stretched from y0 to y1
-proc strip {x y0 y1} {
-    rect metal1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
-}
-
-# li from a gate pad to a level, a strap between two pads
-proc gate_li {x y0 y1 {half 0.085}} {
-    rect li [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
-}
-
-proc hwire {layer x0 x1 y {half 0.115}} {
-    rect $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
-}
-
-# vertical levels
+# vertical levels, up to the top edge of the bias rows
 set line(base) [expr {$top - 16.9}]
+if {$line(base) < 1.0} { error "the bias rows are lower than the line" }
 set line(ys) [expr {$line(base) + 1.2}]
 set line(yi) [expr {$line(ys) + 5.1}]
 foreach {name dy} {t1 4.65 t2 5.15 t3 5.65 t4 6.1 yn 6.9} {
@@ -565,14 +568,13 @@ foreach {name dy} {t1 4.65 t2 5.15 t3 5.65 t4 6.1 yn 6.9} {
 }
 set line(vdd_bar) [expr {$line(yi) - 0.3}]
 set line(stop) [expr {$line(ys) + [lindex $size(starve) 1] / 2.0}]
+set line(vss) [expr {$line(yn) + 2.2}]
+set line(cal) [expr {$line(ys) + 2.0}]
+set line(return) [expr {$top - 0.6}]
 
 # strips contacted at one end only, where their link leaves
 set line(vias_down) {viadrn +10 viasrc +10}
 set line(vias_up) {viadrn -10 viasrc -10}
-set line(vss) [expr {$line(yn) + 2.2}]
-set line(cal) [expr {$line(ys) + 2.0}]
-set line(return) [expr {$line(yn) + 3.1}]
-set top [expr {$line(yn) + 3.7}]
 
 # starve device: fingers joined at the pad, vbp taken at the right pad
 proc starve {x} {
@@ -603,8 +605,10 @@ proc load_pair {kind x} {
     lassign $size(${kind}_p) pm pw pl
     lassign $size(${kind}_n) nm nw nl
     lassign [pair $pm $pw $pl $nm $nw $nl $x 0 $line(vias_down) $line(vias_up)] p1 n1 ppad npad
-    set line(copy_pad) [expr {$ppad - 0.085}]
-    set line(copy_npad) [expr {$npad + 0.085}]
+    if {$kind eq "divider"} {
+        set line(copy_pad) [expr {$ppad - 0.085}]
+        set line(copy_npad) [expr {$npad + 0.085}]
+    }
     foreach side {-1 1} {
         set xs [expr {$x + $side * ($pl + 0.29) / 2.0}]
         strip $xs [expr {$line(yi) + 0.2}] [expr {$line(vdd_bar) - 0.115}]
@@ -663,7 +667,7 @@ proc delay_cell {x} {
 
 # output at x: the runner to the next input, the divider copy on the way,
 # and the riser to the label at the top edge
-proc output {x next copy {riser 1}} {
+proc output {x next copy} {
     global line taps
     hwire metal1 [expr {$x - 0.115}] [expr {$next - 0.3}] $line(t2)
     # tap7 drives the divider itself; the strap of a copy alone, with a
@@ -677,10 +681,8 @@ proc output {x next copy {riser 1}} {
         vdd_bar [expr {$x + 0.445}] [expr {$x + 1.115}]
         strip [expr {$x + 0.77}] $line(ys) $line(vdd_bar)
     }
-    if {$riser} {
-        via1_at $x $line(t4)
-        lappend taps $x
-    }
+    via1_at $x $line(t4)
+    lappend taps $x
 }
 
 # tri-state stage at q (input device), enable inverter on either side;
