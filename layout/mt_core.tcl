@@ -943,7 +943,7 @@ hwire metal2 [expr {[lindex $gates 0] - 0.2}] [expr {$dac(joint) + 0.2}] $dac(pa
 strip $dac(joint) $dac(pad) $dac(bus)
 hwire metal1 [expr {[lindex $drains 0] - 0.115}] [expr {$dac(joint) + 0.115}] $dac(bus)
 via1_at $dac(joint) $dac(bus)
-hwire metal2 $dac(joint) $xmax $dac(bus) 0.14
+hwire metal2 $dac(joint) [expr {$xmax + 0.19}] $dac(bus) 0.14
 
 # tracks, fed from the channels above on metal3
 lappend dac_span(vbp) $line(vbp_feed)
@@ -983,7 +983,7 @@ foreach x [list [expr {$bias_left + 0.8}] [expr {$xmax - 0.8}]] {
     via1_at $x $dac(top_rail)
 }
 
-box values [expr {$xmax - 0.4}]um [expr {$dac(bus) - 0.14}]um ${xmax}um [expr {$dac(bus) + 0.14}]um
+box values [expr {$xmax - 0.4}]um [expr {$dac(bus) - 0.14}]um [expr {$xmax + 0.19}]um [expr {$dac(bus) + 0.14}]um
 label vbn c metal2
 port make [expr {[lsearch $port_order vbn] + 1}]
 
