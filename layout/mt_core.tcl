@@ -692,18 +692,18 @@ proc mux {q side en_x} {
     starve [expr {$q - 0.32}]
     lassign $size(input_p) pm pw pl
     lassign $size(input_n) nm nw nl
-    lassign [pair $pm $pw $pl $nm $nw $nl $q 0.1 {viadrn +10} {viadrn -10}] p1 n1
+    lassign [pair $pm $pw $pl $nm $nw $nl $q 0.1 $line(vias_down) $line(vias_up)] p1 n1
     vss_strip [expr {$q - 0.12}] $n1
     input_stub $q
 
     # switches next to the output
     set r [expr {$q + 1.2}]
     lassign $size(switch_p) sm sw sl
-    lassign [fet $sm $sw $sl 1 up $r $line(yi)] s0 s1 spad
-    lassign [fet $nm $nw $nl 1 down [expr {$r + 0.1}] $line(yn)] w0 w1 wpad
-    hwire metal1 [expr {$q + 0.205}] [expr {$r - 0.205}] [expr {$line(yi) + 1.5}]
-    hwire metal1 [expr {$q + 0.205}] [expr {$r - 0.005}] [expr {$line(yn) + 0.75}]
-    strip [expr {$r + 0.32}] $s1 $line(yn)
+    lassign [fet $sm $sw $sl 1 up $r $line(yi) {viadrn +10 viasrc -10}] s0 s1 spad
+    lassign [fet $nm $nw $nl 1 down [expr {$r + 0.1}] $line(yn) {viadrn -10 viasrc +10}] w0 w1 wpad
+    hwire metal1 [expr {$q + 0.205}] [expr {$r - 0.205}] [expr {$line(yi) + 0.2}]
+    hwire metal1 [expr {$q + 0.205}] [expr {$r - 0.005}] [expr {$n1 - 0.2}]
+    strip [expr {$r + 0.32}] [expr {$s1 - 0.2}] [expr {$line(yn) + 0.2}]
 
     lassign $size(logic_p) lpm lpw lpl
     lassign $size(logic_n) lnm lnw lnl
