@@ -455,10 +455,10 @@ proc bit_switch {k} {
     set feed($gate) $x2
 }
 
-# dac array, below the channels: units in one row with their cascodes above
-# them, common-centroid about bit 0, dummy columns at the ends and a dummy
-# row above and below. A column gives its unit's drain and its cascode's
-# drain and gate; a dummy cascode has none.
+# dac array, below the channels. Units sit in one row with their cascodes
+# above them, common-centroid about bit 0, with dummy columns at the ends and
+# a dummy row above and below. A column gives its unit's drain and its
+# cascode's drain and gate, and a dummy cascode has none.
 proc dac_column {kind} {
     switch $kind {
         D { return {VSS {}} }
@@ -553,10 +553,10 @@ foreach side {-1 1} {
     sky130::mcon_draw
 }
 
-# the line: a row left of the bias rows, read from bottom to top as the
-# n-tap with its VDD rail, the starve devices with cal over them, the vbp bus,
-# the pmos row, the gate channel, the nmos row, the p-tap with its VSS rail,
-# and the ring return on metal4 at the top edge
+# the line, a row left of the bias rows. From the bottom up it holds the n-tap
+# with its VDD rail, the starve devices with cal over them, the vbp bus, the
+# pmos row, the gate channel, the nmos row, the p-tap with its VSS rail and
+# the ring return on metal4 at the top edge.
 
 # vertical levels, up to the top edge of the bias rows
 set line(base) [expr {$top - 16.9}]
@@ -576,7 +576,7 @@ set line(return) [expr {$top - 0.6}]
 set line(vias_down) {viadrn +10 viasrc +10}
 set line(vias_up) {viadrn -10 viasrc -10}
 
-# starve device: fingers joined at the pad, vbp taken at the right pad
+# starve device, fingers joined at the pad and vbp taken at the right pad
 proc starve {x} {
     global size line
     lassign $size(starve) model w l
@@ -590,7 +590,7 @@ proc starve {x} {
     lappend line(starve) $x
 }
 
-# a pmos above an nmos with joined gates; the pmos strips are left and right
+# a pmos above an nmos with joined gates
 proc pair {pmodel pw pl nmodel nw nl x {shift 0.1} {pvias {}} {nvias {}}} {
     global line
     lassign [fet $pmodel $pw $pl 1 up $x $line(yi) $pvias] p0 p1 ppad
@@ -599,7 +599,7 @@ proc pair {pmodel pw pl nmodel nw nl x {shift 0.1} {pvias {}} {nvias {}}} {
     return [list $p1 $n1 $ppad $npad]
 }
 
-# gate-load pair: pmos on VDD through the bar, nmos on VSS
+# gate-load pair, pmos on VDD through the bar and nmos on VSS
 proc load_pair {kind x} {
     global size line
     lassign $size(${kind}_p) pm pw pl
@@ -626,8 +626,8 @@ proc vss_strip {x top} {
     strip $x [expr {$top - 0.2}] $line(vss)
 }
 
-# input stage at x: pmos strips sp (left) and drain (right), nmos under it
-# with VSS left; the drain link rises from the pmos to the nmos
+# input stage at x, sp on the left strip and the drain on the right, with the
+# nmos under it and a drain link between them
 proc stage {x} {
     global size line
     lassign $size(input_p) pm pw pl
@@ -638,14 +638,14 @@ proc stage {x} {
     strip [expr {$x + 0.32}] [expr {$p1 - 0.2}] [expr {$line(yn) + 0.2}]
 }
 
-# input of a stage: a stub left of its gate strap, met by the driving runner
+# input of a stage, a stub left of its gate strap met by the driving runner
 proc input_stub {x} {
     global line
     rect li [expr {$x - 0.385}] [expr {$line(t2) - 0.085}] [expr {$x + 0.175}] [expr {$line(t2) + 0.085}]
     mcon_at [expr {$x - 0.3}] $line(t2)
 }
 
-# delay cell at x (first input device): returns the second input device
+# delay cell with its first input device at x, returning its output strip
 proc delay_cell {x} {
     global line
     set second [expr {$x + 3.2}]
@@ -656,7 +656,7 @@ proc delay_cell {x} {
     vdd_bar [expr {$x + 0.765}] [expr {$x + 2.435}]
     strip [expr {$x + 2.09}] $line(ys) $line(vdd_bar)
 
-    # mid: drain link onto the li runner of the gates it drives
+    # mid, from its drain link onto the li runner of the gates it drives
     rect metal1 [expr {$x + 0.205}] [expr {$line(t1) - 0.115}] [expr {$x + 0.615}] [expr {$line(t1) + 0.115}]
     mcon_at [expr {$x + 0.47}] $line(t1)
     rect li [expr {$x + 0.385}] [expr {$line(t1) - 0.085}] [expr {$second + 0.175}] [expr {$line(t1) + 0.085}]
@@ -665,13 +665,13 @@ proc delay_cell {x} {
     return [expr {$second + 0.32}]
 }
 
-# output at x: the runner to the next input, the divider copy on the way,
+# output at x, with the runner to the next input, the divider copy on the way
 # and the riser to the label at the top edge
 proc output {x next copy} {
     global line taps
     hwire metal1 [expr {$x - 0.115}] [expr {$next - 0.3}] $line(t2)
-    # tap7 drives the divider itself; the strap of a copy alone, with a
-    # metal1 stub along it, gives it the wire of the other taps
+    # tap7 drives the divider itself. The strap of a copy alone, with a
+    # metal1 stub along it, gives it the wire of the other taps.
     if {$copy == 0} {
         rect li [expr {$x + 0.695}] $line(copy_pad) [expr {$x + 0.865}] $line(copy_npad)
         strip [expr {$x + 0.78}] $line(yi) [expr {$line(vss) - 0.45}]
@@ -685,8 +685,8 @@ proc output {x next copy} {
     lappend taps $x
 }
 
-# tri-state stage at q (input device), enable inverter on either side;
-# returns the output strip
+# tri-state stage with its input device at q and the enable inverter on
+# either side, returning the output strip
 proc mux {q side en_x} {
     global size line
     starve [expr {$q - 0.32}]
@@ -861,7 +861,7 @@ set dac(yd1) [expr {$dac(yu0) - 2.3}]
 set dac(yd0) [expr {$dac(yd1) - 1.0}]
 set dac(bottom_rail) [expr {$dac(yd0) - 0.95}]
 
-# cascode gate tracks: VSS for the dummies, then the gate nets in order
+# cascode gate tracks, VSS for the dummies and then the gate nets in order
 set gate_nets {}
 foreach kind $array_order {
     set gate [lindex [dac_column $kind] 1 1]
@@ -935,8 +935,8 @@ foreach kind $array_order {
     }
 }
 
-# vbn: unit gates on metal2, cascode drains on metal1, joined past the last
-# column
+# vbn, with the unit gates on metal2 and the cascode drains on metal1,
+# joined past the last column
 foreach x $gates { via_stack $x $dac(pad) }
 via1_at $dac(joint) $dac(pad)
 hwire metal2 [expr {[lindex $gates 0] - 0.2}] [expr {$dac(joint) + 0.2}] $dac(pad) 0.14
@@ -962,7 +962,7 @@ foreach net [concat $gate_nets vbp] {
     hwire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $dac_track($net) 0.14
 }
 
-# VSS: rails with taps, tracks, straps at both ends, risers from above
+# VSS rails with taps, tracks, straps at both ends and risers from above
 foreach y [list $dac(vss) $dac(t0)] {
     hwire metal2 [lindex $dac(strap) 0] [lindex $dac(strap) 1] $y 0.14
 }
