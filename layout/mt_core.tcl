@@ -46,15 +46,70 @@ proc via1_at {x y} {
     sky130::via1_draw
 }
 
+proc via3_at {x y} {
+    box values [expr {$x - 0.16}]um [expr {$y - 0.16}]um [expr {$x + 0.16}]um [expr {$y + 0.16}]um
+    sky130::via3_draw
+}
+
 proc via2_at {x y} {
     box values [expr {$x - 0.14}]um [expr {$y - 0.14}]um [expr {$x + 0.14}]um [expr {$y + 0.14}]um
     sky130::via2_draw
 }
 
+proc mcon_at {x y} {
+    box values [expr {$x - 0.085}]um [expr {$y - 0.085}]um [expr {$x + 0.085}]um [expr {$y + 0.085}]um
+    sky130::mcon_draw
+}
+
+proc via_stack {x y} {
+    mcon_at $x $y
+    via1_at $x $y
+}
+
+# a kit device without a ring, placed by the bottom of its diffusion
+proc fet {model w l nf gate x ybot {vias {}}} {
+    global fet_cell fet_box
+    set key $model,$w,$l,$nf,$gate,$vias
+    if {![info exists fet_cell($key)]} {
+        if {$gate eq "up"} { set contacts {topc 1 botc 0} } else { set contacts {topc 0 botc 1} }
+        set c [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf \
+            guard 0 viagate 0 {*}$contacts {*}$vias]
+        load $c
+        box values -20um -20um 20um 20um
+        select area [expr {[string match p* $model] ? "pdiff" : "ndiff"}]
+        lassign [lmap v [select bbox] {magic::i2u $v}] dx1 dy1 dx2 dy2
+        select clear
+        select area polycont
+        lassign [lmap v [select bbox] {magic::i2u $v}] px1 py1 px2 py2
+        select clear
+        load mt_core
+        set fet_cell($key) $c
+        set fet_box($key) [list $dy1 $dy2 [expr {($py1 + $py2) / 2.0}]]
+    }
+    lassign $fet_box($key) dy1 dy2 pad
+    set y [expr {$ybot - $dy1}]
+    box values 0 0 0 0
+    getcell $fet_cell($key) child 0 0 parent ${x}um ${y}um
+    return [list $ybot [expr {$y + $dy2}] [expr {$y + $pad}]]
+}
+
+# metal1 over a strip of diffusion, stretched from y0 to y1
+proc strip {x y0 y1} {
+    rect metal1 [expr {$x - 0.115}] [expr {min($y0, $y1)}] [expr {$x + 0.115}] [expr {max($y0, $y1)}]
+}
+
+# li from a gate pad to a level, a strap between two pads
+proc gate_li {x y0 y1 {half 0.085}} {
+    rect li [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
+}
+
+proc hwire {layer x0 x1 y {half 0.115}} {
+    rect $layer [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
+}
+
 # rows and channels, bottom to top
 #   name  kind  gate side  S/D channel  gate channel
 set rows {
-    mirror  n down a1  a0
     cascode n up   a1  a2
     main_n  n up   b   mid
     main_p  p down top mid
@@ -63,7 +118,7 @@ set channels {a0 a1 a2 b mid top}
 
 # tracks held at a fixed place in a channel: bottom and top lists
 array set fixed_low {a0 {VSS} a1 {VSS} a2 {} b {VSS} mid {VSS} top {VDD}}
-array set fixed_high {a0 {} a1 {} a2 {VSS} b {VSS} mid {VDD vbp VDD} top {}}
+array set fixed_high {a0 {} a1 {} a2 {VSS} b {VSS} mid {} top {}}
 
 foreach {name kind side sd gate} $rows {
     set row_kind($name) $kind
@@ -220,7 +275,7 @@ proc assign_tracks {xmin xmax} {
 proc stack_rows {} {
     global rows channels ntracks row_half row_y chan_y0 chan_y1 track_pitch row_clearance
     set y 0.0
-    set order {a0 mirror a1 cascode a2 b main_n mid main_p top}
+    set order {a0 a1 cascode a2 b main_n mid main_p top}
     foreach item $order {
         if {$item in $channels} {
             set chan_y0($item) $y
@@ -352,37 +407,29 @@ proc draw_all {top} {
         rect nwell $lo [expr {$row_y($row) - $h}] $hi [expr {$row_y($row) + $h}]
     }
 
-    # ports, in the order of the subcircuit
-    set n 1
+    # ports, numbered in the order of the subcircuit
+    global port_order
     foreach p $ports {
         lassign $p net chan side
-        if {$side eq "top"} {
-            foreach r $risers {
-                lassign $r rnet x from to
-                if {$rnet eq $net && $to eq "edge"} {
-                    box values [expr {$x - 0.19}]um [expr {$top - 0.4}]um [expr {$x + 0.19}]um ${top}um
-                    label $net c metal3
-                }
-            }
-        } else {
-            set y [track_y $chan $net]
-            set x [expr {$side eq "left" ? $xmin : $xmax}]
-            set x0 [expr {$side eq "left" ? $x - 0.19 : $x - 0.4}]
-            box values ${x0}um [expr {$y - 0.19}]um [expr {$x0 + 0.59}]um [expr {$y + 0.19}]um
-            label $net c metal2
-        }
-        port make $n
-        incr n
+        set y [track_y $chan $net]
+        set x [expr {$side eq "left" ? $xmin : $xmax}]
+        set x0 [expr {$side eq "left" ? $x - 0.19 : $x - 0.4}]
+        box values ${x0}um [expr {$y - 0.19}]um [expr {$x0 + 0.59}]um [expr {$y + 0.19}]um
+        label $net c metal2
+        port make [expr {[lsearch $port_order $net] + 1}]
     }
 }
 
-# columns: a pmos over an nmos in the main rows, a unit over its cascode in the array
-set cursor(main) 0.0
-set cursor(array) 0.0
+# the bias rows sit right of the line, the dac array under both
+set bias_left 52.0
+set cursor(main) [expr {$bias_left + 3.0}]
+set cursor(array) $cursor(main)
+
+# columns: a pmos over an nmos in the main rows, one device in the cascode row
 
 proc column {area upper lower {min 0}} {
     global cursor ring_gap
-    if {$area eq "main"} { set rows {main_p main_n} } else { set rows {cascode mirror} }
+    if {$area eq "main"} { set rows {main_p main_n} } else { set rows {cascode {}} }
     set half [expr {$min / 2.0}]
     foreach spec [list $upper $lower] {
         if {$spec ne ""} { set half [expr {max($half, [device_half_width [lindex $spec 0]])}] }
@@ -395,57 +442,8 @@ proc column {area upper lower {min 0}} {
     return $x
 }
 
-proc tied {spec rail} {
-    if {$spec eq ""} { return {} }
-    return [list [lindex $spec 0] [list $rail $rail $rail]]
-}
-
-# a dummy cell keeps the devices with every terminal on its rail
-proc delay_cell {name in out {dummy 0}} {
-    set mid ${name}_mid
-    set sp1 ${name}_sp1
-    set sp2 ${name}_sp2
-    set pairs [list \
-        [list starve [list VDD $sp1 vbp]] {} \
-        [list input_p [list $sp1 $mid $in]] [list input_n [list VSS $mid $in]] \
-        [list starve [list VDD $sp2 vbp]] {} \
-        [list input_p [list $sp2 $out $mid]] [list input_n [list VSS $out $mid]] \
-        [list summer_p [list VDD VDD $mid]] [list summer_n [list VSS VSS $mid]] \
-        [list divider_p [list VDD VDD $mid]] [list divider_n [list VSS VSS $mid]]]
-    set xs {}
-    foreach {upper lower} $pairs {
-        if {$dummy} { set upper [tied $upper VDD]; set lower [tied $lower VSS] }
-        lappend xs [column main $upper $lower]
-    }
-    if {!$dummy} {
-        riser $mid [lindex $xs 2] b top
-        riser $out [lindex $xs 5] b edge
-    }
-}
-
-proc divider_copy {tap} {
-    column main [list divider_p [list VDD VDD $tap]] [list divider_n [list VSS VSS $tap]]
-}
-
-proc mux {name a en en_n out edge} {
-    set sp ${name}_sp
-    set ip ${name}_ip
-    set in ${name}_in
-    column main [list logic_p [list VDD $en_n $en]] [list logic_n [list VSS $en_n $en]]
-    set x_en [column main [list starve [list VDD $sp vbp]] {}]
-    column main [list input_p [list $sp $ip $a]] [list input_n [list VSS $in $a]]
-    set x_out [column main [list switch_p [list $ip $out $en_n]] {}]
-    column main {} [list input_n [list $in $out $en]]
-    riser $en_n $x_en b top
-    riser $out $x_out b [expr {$edge ? "edge" : "top"}]
-}
-
-proc mode_select {} {
-    set x [column main [list logic_p {VDD cal_n cal}] [list logic_n {VSS cal_n cal}] 1.6]
-    riser cal_n $x b top
-}
-
 proc bit_switch {k} {
+    global feed
     set code code$k
     set code_n code${k}_n
     set gate gate$k
@@ -453,59 +451,49 @@ proc bit_switch {k} {
     set x2 [column main [list logic_p [list vcas $gate $code]] [list logic_n [list VSS $gate $code]]]
     column main {} [list logic_n [list vcas $gate $code_n]]
     riser $code_n $x1 b top
-    riser $gate $x2 a2 top
+    riser $gate $x2 a0 top
+    set feed($gate) $x2
 }
 
-# dac array: a ring of dummies at the ends, units and legs common-centroid about bit 0
-proc array_column {kind index} {
+# dac array, below the channels. Units sit in one row with their cascodes
+# above them, common-centroid about bit 0, with dummy columns at the ends and
+# a dummy row above and below. A column gives its unit's drain and its
+# cascode's drain and gate, and a dummy cascode has none.
+proc dac_column {kind} {
     switch $kind {
-        D { set upper {cascode {VSS VSS VSS}}; set lower {unit {VSS VSS VSS}} }
-        L { set upper {cascode {VSS VSS VSS}}; set lower [list unit {VSS vbp vbn}] }
-        F { set upper [list cascode [list vbn xf_$index vcas]]; set lower [list unit [list VSS xf_$index vbn]] }
-        default {
-            set bit [string index $kind 1]
-            set upper [list cascode [list vbn x${bit}_$index gate$bit]]
-            set lower [list unit [list VSS x${bit}_$index vbn]]
-        }
+        D { return {VSS {}} }
+        L { return {vbp {}} }
+        F { return {cascode {vbn vcas}} }
+        default { return [list cascode [list vbn gate[string index $kind 1]]] }
     }
-    column array $upper $lower
 }
 
 set half_array {L F b3 L b2 b3 L F b1 L b3 b2 L F b3 L L F}
 set array_order [concat D D $half_array b0 [lreverse [lreplace $half_array end end L]] D D]
-
-# build
-mode_select
-delay_cell dl d0 d0 1
-mux dmux pw_n cal_n dmux_en_n tap0 1
-mux calmux tap7 cal calmux_en_n tap0 0
-divider_copy tap0
-for {set i 1} {$i <= 7} {incr i} {
-    delay_cell d$i tap[expr {$i - 1}] tap$i
-    if {$i < 7} { divider_copy tap$i }
-}
-delay_cell dr d0 d0 1
-for {set k 0} {$k < 4} {incr k} { bit_switch $k }
-set x_vbp [column main [list diode_p {VDD vbp vbp}] {}]
-riser vbp $x_vbp a1 top
-riser vcas [column main {} {} 1.0] a2 top
-
-foreach kind $array_order {
-    if {![info exists used($kind)]} { set used($kind) 0 }
-    array_column $kind $used($kind)
-    incr used($kind)
-}
+foreach kind $array_order { incr used($kind) }
 foreach {kind count} {F 7 b0 1 b1 2 b2 4 b3 8 L 15} {
     if {$used($kind) != $count} { error "array holds $used($kind) of $kind, not $count" }
 }
-set x_vbn [expr {$cursor(array) + 0.5}]
-set cursor(array) [expr {$cursor(array) + 1.5}]
-riser vbn $x_vbn a0 a1
+set xmin -3.0
+set dac(pitch) 2.85
+set dac(x0) [expr {$xmin + 4.0}]
+set dac(last) [expr {$dac(x0) + ([llength $array_order] - 1) * $dac(pitch)}]
+set dac(joint) [expr {$dac(last) + 2.7}]
+set dac(strap) [list [expr {$dac(x0) - 2.2}] [expr {$dac(joint) + 0.9}]]
+
+# bias rows
+for {set k 0} {$k < 4} {incr k} { bit_switch $k }
+set x_vbp [column main [list diode_p {VDD vbp vbp}] {}]
+riser vbp $x_vbp a0 top
+set feed(vbp) $x_vbp
+riser vcas [column main {} {} 1.0] a2 top
+set cursor(array) $cursor(main)
 column array {cas_diode {vcas VSS vcas}} {}
 set x_vcas [column array {cas_cap {VSS VSS vcas}} {}]
 riser vcas $x_vcas a0 a2
+set feed(vcas) $x_vcas
 
-# cascode bias resistor, folded to fit beside the array. The kit's cell loses
+# cascode bias resistor, folded to fit under the main rows. The kit's cell loses
 # 3.25 um of body length to its end contacts, so each segment is lengthened,
 # and kept on a 10 nm grid because the generator misdraws lengths off it.
 array set res $cas_res
@@ -519,20 +507,16 @@ set res(end) [expr {($res(segments) - 1) / 2.0 * $res(pitch)}]
 set cursor(array) [expr {$res(x) + $res(half) + $ring_gap}]
 
 # edges and end risers
-set xmin -3.0
-set xmax [expr {max($cursor(main), $cursor(array)) + 2.0}]
-riser VSS [expr {$xmin + 0.8}] a0 mid
-riser VDD [expr {$xmin + 1.6}] mid top
-riser VSS [expr {$xmax - 0.8}] a0 mid
-riser VDD [expr {$xmax - 1.6}] a0 top
+set xmax [expr {max($cursor(main), $cursor(array), [lindex $dac(strap) 1]) + 2.0}]
+riser VSS [expr {$bias_left + 0.8}] a0 mid
+riser VDD [expr {$bias_left + 1.6}] mid edge
+riser VSS [expr {$xmax - 0.8}] a0 edge
+riser VDD [expr {$xmax - 1.6}] a0 edge
 
+set port_order {pw_n cal code3 code2 code1 code0 vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 VDD VSS}
 foreach {net chan side} {
-    pw_n mid left  cal mid left
     code3 mid right  code2 mid right  code1 mid right  code0 mid right
-    vbn a0 right  vbp mid right
-    tap0 {} top  tap1 {} top  tap2 {} top  tap3 {} top
-    tap4 {} top  tap5 {} top  tap6 {} top  tap7 {} top
-    VDD top left  VSS b left
+    VDD top right  VSS b right
 } {
     port_at $net $chan $side
 }
@@ -548,7 +532,7 @@ foreach p $ports {
     if {$side eq "right"} { lappend pins [list $chan $net $xmax {} riser] }
 }
 add_riser_pins
-assign_tracks $xmin $xmax
+assign_tracks $bias_left $xmax
 set height [stack_rows]
 set top [expr {$height + 1.0}]
 set row_y(resistor) [expr {$chan_y1(a0) + $res(seg) / 2.0 + 0.8}]
@@ -569,8 +553,443 @@ foreach side {-1 1} {
     sky130::mcon_draw
 }
 
-puts "mt_core: [format %.2f [expr {$xmax - $xmin}]] um by [format %.2f $top] um"
+# the line, a row left of the bias rows. From the bottom up it holds the n-tap
+# with its VDD rail, the starve devices with cal over them, the vbp bus, the
+# pmos row, the gate channel, the nmos row, the p-tap with its VSS rail and
+# the ring return on metal4 at the top edge.
+
+# vertical levels, up to the top edge of the bias rows
+set line(base) [expr {$top - 16.9}]
+if {$line(base) < 1.0} { error "the bias rows are lower than the line" }
+set line(ys) [expr {$line(base) + 1.2}]
+set line(yi) [expr {$line(ys) + 5.1}]
+foreach {name dy} {t1 4.65 t2 5.15 t3 5.65 t4 6.1 yn 6.9} {
+    set line($name) [expr {$line(yi) + $dy}]
+}
+set line(vdd_bar) [expr {$line(yi) - 0.3}]
+set line(stop) [expr {$line(ys) + [lindex $size(starve) 1] / 2.0}]
+set line(vss) [expr {$line(yn) + 2.2}]
+set line(cal) [expr {$line(ys) + 2.0}]
+set line(return) [expr {$top - 0.6}]
+
+# strips contacted at one end only, where their link leaves
+set line(vias_down) {viadrn +10 viasrc +10}
+set line(vias_up) {viadrn -10 viasrc -10}
+
+# starve device, fingers joined at the pad and vbp taken at the right pad
+proc starve {x} {
+    global size line
+    lassign $size(starve) model w l
+    lassign [fet $model [expr {$w / 2.0}] $l 2 up $x $line(ys) {viadrn +10 viasrc -10}] y0 y1 pad
+    set pitch [expr {$l + 0.29}]
+    rect li [expr {$x - $pitch + 0.145}] [expr {$pad - 0.085}] [expr {$x + $pitch - 0.145}] [expr {$pad + 0.085}]
+    via_stack [expr {$x + 0.48}] $pad
+    foreach side {-1 1} { strip [expr {$x + $side * $pitch}] $line(base) [expr {$y0 + 0.2}] }
+    strip $x [expr {$y1 - 0.2}] [expr {$line(yi) + 0.2}]
+    set line(vbp_pad) $pad
+    lappend line(starve) $x
+}
+
+# a pmos above an nmos with joined gates
+proc pair {pmodel pw pl nmodel nw nl x {shift 0.1} {pvias {}} {nvias {}}} {
+    global line
+    lassign [fet $pmodel $pw $pl 1 up $x $line(yi) $pvias] p0 p1 ppad
+    lassign [fet $nmodel $nw $nl 1 down [expr {$x + $shift}] $line(yn) $nvias] n0 n1 npad
+    gate_li [expr {$x + ($shift > 0 ? 0.055 : 0)}] [expr {$ppad - 0.085}] [expr {$npad + 0.085}]
+    return [list $p1 $n1 $ppad $npad]
+}
+
+# gate-load pair, pmos on VDD through the bar and nmos on VSS
+proc load_pair {kind x} {
+    global size line
+    lassign $size(${kind}_p) pm pw pl
+    lassign $size(${kind}_n) nm nw nl
+    lassign [pair $pm $pw $pl $nm $nw $nl $x 0 $line(vias_down) $line(vias_up)] p1 n1 ppad npad
+    if {$kind eq "divider"} {
+        set line(copy_pad) [expr {$ppad - 0.085}]
+        set line(copy_npad) [expr {$npad + 0.085}]
+    }
+    foreach side {-1 1} {
+        set xs [expr {$x + $side * ($pl + 0.29) / 2.0}]
+        strip $xs [expr {$line(yi) + 0.2}] [expr {$line(vdd_bar) - 0.115}]
+        vss_strip $xs $n1
+    }
+}
+
+proc vdd_bar {x0 x1} {
+    global line
+    hwire metal1 $x0 $x1 $line(vdd_bar)
+}
+
+proc vss_strip {x top} {
+    global line
+    strip $x [expr {$top - 0.2}] $line(vss)
+}
+
+# input stage at x, sp on the left strip and the drain on the right, with the
+# nmos under it and a drain link between them
+proc stage {x} {
+    global size line
+    lassign $size(input_p) pm pw pl
+    lassign $size(input_n) nm nw nl
+    starve [expr {$x - 0.32}]
+    lassign [pair $pm $pw $pl $nm $nw $nl $x 0.1 {viadrn +10 viasrc -10} {viadrn -10 viasrc +10}] p1 n1
+    vss_strip [expr {$x - 0.12}] $n1
+    strip [expr {$x + 0.32}] [expr {$p1 - 0.2}] [expr {$line(yn) + 0.2}]
+}
+
+# input of a stage, a stub left of its gate strap met by the driving runner
+proc input_stub {x} {
+    global line
+    rect li [expr {$x - 0.385}] [expr {$line(t2) - 0.085}] [expr {$x + 0.175}] [expr {$line(t2) + 0.085}]
+    mcon_at [expr {$x - 0.3}] $line(t2)
+}
+
+# delay cell with its first input device at x, returning its output strip
+proc delay_cell {x} {
+    global line
+    set second [expr {$x + 3.2}]
+    input_stub $x
+    stage $x
+    load_pair summer [expr {$x + 1.1}]
+    load_pair divider [expr {$x + 2.1}]
+    vdd_bar [expr {$x + 0.765}] [expr {$x + 2.435}]
+    strip [expr {$x + 2.09}] $line(ys) $line(vdd_bar)
+
+    # mid, from its drain link onto the li runner of the gates it drives
+    rect metal1 [expr {$x + 0.205}] [expr {$line(t1) - 0.115}] [expr {$x + 0.615}] [expr {$line(t1) + 0.115}]
+    mcon_at [expr {$x + 0.47}] $line(t1)
+    rect li [expr {$x + 0.385}] [expr {$line(t1) - 0.085}] [expr {$second + 0.175}] [expr {$line(t1) + 0.085}]
+
+    stage $second
+    return [expr {$second + 0.32}]
+}
+
+# output at x, with the runner to the next input, the divider copy on the way
+# and the riser to the label at the top edge
+proc output {x next copy} {
+    global line taps
+    hwire metal1 [expr {$x - 0.115}] [expr {$next - 0.3}] $line(t2)
+    # tap7 drives the divider itself. The strap of a copy alone, with a
+    # metal1 stub along it, gives it the wire of the other taps.
+    if {$copy == 0} {
+        rect li [expr {$x + 0.695}] $line(copy_pad) [expr {$x + 0.865}] $line(copy_npad)
+        strip [expr {$x + 0.78}] $line(yi) [expr {$line(vss) - 0.45}]
+    } else {
+        load_pair divider [expr {$x + 0.78}]
+        mcon_at [expr {$x + 0.78}] $line(t2)
+        vdd_bar [expr {$x + 0.445}] [expr {$x + 1.115}]
+        strip [expr {$x + 0.77}] $line(ys) $line(vdd_bar)
+    }
+    via1_at $x $line(t4)
+    lappend taps $x
+}
+
+# tri-state stage with its input device at q and the enable inverter on
+# either side, returning the output strip
+proc mux {q side en_x} {
+    global size line
+    starve [expr {$q - 0.32}]
+    lassign $size(input_p) pm pw pl
+    lassign $size(input_n) nm nw nl
+    lassign [pair $pm $pw $pl $nm $nw $nl $q 0.1 $line(vias_down) $line(vias_up)] p1 n1
+    vss_strip [expr {$q - 0.12}] $n1
+    input_stub $q
+
+    # switches next to the output
+    set r [expr {$q + 1.2}]
+    lassign $size(switch_p) sm sw sl
+    lassign [fet $sm $sw $sl 1 up $r $line(yi) {viadrn +10 viasrc -10}] s0 s1 spad
+    lassign [fet $nm $nw $nl 1 down [expr {$r + 0.1}] $line(yn) {viadrn -10 viasrc +10}] w0 w1 wpad
+    hwire metal1 [expr {$q + 0.205}] [expr {$r - 0.205}] [expr {$line(yi) + 0.2}]
+    hwire metal1 [expr {$q + 0.205}] [expr {$r - 0.005}] [expr {$n1 - 0.2}]
+    strip [expr {$r + 0.32}] [expr {$s1 - 0.2}] [expr {$line(yn) + 0.2}]
+
+    lassign $size(logic_p) lpm lpw lpl
+    lassign $size(logic_n) lnm lnw lnl
+    if {$side eq "left"} {
+        set p [expr {$q - 1.1}]
+        lassign [pair $lpm $lpw $lpl $lnm $lnw $lnl $p 0] e1 f1 epad fpad
+        strip [expr {$p - 0.22}] $line(base) $line(yi)
+        vss_strip [expr {$p - 0.22}] $f1
+        strip [expr {$p + 0.22}] $e1 $line(yn)
+
+        # en_n over metal1 to the switch gate
+        hwire metal1 [expr {$p + 0.105}] [expr {$r - 0.3}] $line(t1)
+        rect li [expr {$r - 0.385}] [expr {$spad - 0.085}] [expr {$r + 0.085}] [expr {$line(t1) + 0.085}]
+        mcon_at [expr {$r - 0.3}] $line(t1)
+
+        # en over metal2, from the inverter gates to the nmos switch
+        rect li [expr {$p - 0.435}] [expr {$line(t3) - 0.085}] $p [expr {$line(t3) + 0.085}]
+        via_stack [expr {$p - 0.35}] $line(t3)
+        rect li [expr {$r - 0.065}] [expr {$line(t3) - 0.085}] [expr {$r + 0.105}] [expr {$wpad + 0.085}]
+        rect li [expr {$r - 0.385}] [expr {$line(t3) - 0.085}] [expr {$r + 0.105}] [expr {$line(t3) + 0.085}]
+        via_stack [expr {$r - 0.3}] $line(t3)
+        hwire metal2 [expr {min($en_x, $p - 0.35)}] [expr {$r - 0.3}] $line(t3) 0.14
+    } else {
+        set p [expr {$r + 1.6}]
+        lassign [pair $lpm $lpw $lpl $lnm $lnw $lnl $p 0] e1 f1 epad fpad
+        strip [expr {$p + 0.22}] $line(base) $line(yi)
+        vss_strip [expr {$p + 0.22}] $f1
+        strip [expr {$p - 0.22}] $e1 $line(yn)
+
+        # en_n over li at the pad, en over li at the nmos pads
+        rect li [expr {$r - 0.175}] [expr {$spad - 0.085}] [expr {$p - 0.265}] [expr {$spad + 0.085}]
+        mcon_at [expr {$p - 0.35}] $spad
+        rect li [expr {$r - 0.065}] [expr {min($wpad, $fpad) - 0.085}] [expr {$p + 0.785}] [expr {max($wpad, $fpad) + 0.085}]
+        via_stack [expr {$p + 0.7}] $fpad
+        via2_at [expr {$p + 0.7}] $fpad
+        rect metal3 [expr {$p + 0.51}] [expr {$line(cal) - 0.15}] [expr {$p + 0.89}] $fpad
+        set line(cal_end) [expr {$p + 0.89}]
+    }
+    return [expr {$r + 0.32}]
+}
+
+# placement along the line
+set taps {}
+set line(starve) {}
+set x_mode [expr {$xmin + 3.5}]
+set x_dmux [expr {$x_mode + 2.1}]
+
+# mode select
+lassign $size(logic_p) lpm lpw lpl
+lassign $size(logic_n) lnm lnw lnl
+lassign [pair $lpm $lpw $lpl $lnm $lnw $lnl $x_mode 0] e1 f1
+strip [expr {$x_mode - 0.22}] $line(base) $line(yi)
+vss_strip [expr {$x_mode - 0.22}] $f1
+strip [expr {$x_mode + 0.22}] $e1 $line(yn)
+via1_at [expr {$x_mode + 0.22}] $line(t3)
+hwire metal1 [expr {$x_mode + 0.22}] [expr {$x_dmux - 1.45}] $line(t3) 0.13
+rect li [expr {$x_mode - 0.435}] [expr {$line(t4) - 0.085}] $x_mode [expr {$line(t4) + 0.085}]
+via_stack [expr {$x_mode - 0.35}] $line(t4)
+
+# dmux, the cells, calmux
+set out [mux $x_dmux left [expr {$x_mode + 0.22}]]
+set x [expr {$out + 1.88}]
+output $out $x 1
+for {set i 1} {$i <= 7} {incr i} {
+    set out [delay_cell $x]
+    set x [expr {$out + 1.88}]
+    output $out $x [expr {$i < 7}]
+}
+set x_return [mux $x right 0]
+
+# inputs at the left edge
+hwire metal2 $xmin [expr {$x_dmux - 0.3}] $line(t2) 0.14
+via1_at [expr {$x_dmux - 0.3}] $line(t2)
+hwire metal2 $xmin [expr {$x_mode - 0.35}] $line(t4) 0.14
+set x_cal [expr {$xmin + 0.5}]
+via2_at $x_cal $line(t4)
+rect metal3 [expr {$x_cal - 0.19}] [expr {$line(cal) - 0.15}] [expr {$x_cal + 0.19}] [expr {$line(t4) + 0.19}]
+hwire metal3 [expr {$x_cal - 0.19}] $line(cal_end) $line(cal) 0.15
+
+# ring return from calmux to tap0, and the tap risers
+via1_at $x_return $line(t4)
+rect metal2 [expr {$x_return - 0.15}] $line(t4) [expr {$x_return + 0.15}] [expr {$line(return) + 0.15}]
+foreach x [list $x_return [lindex $taps 0]] {
+    via2_at $x $line(return)
+    via3_at $x $line(return)
+    rect metal3 [expr {$x - 0.25}] [expr {$line(return) - 0.25}] [expr {$x + 0.25}] [expr {$line(return) + 0.25}]
+}
+hwire metal4 [expr {[lindex $taps 0] - 0.2}] [expr {$x_return + 0.2}] $line(return) 0.15
+foreach x $taps {
+    rect metal2 [expr {$x - 0.15}] $line(t4) [expr {$x + 0.15}] $top
+}
+
+# vbp bus, fed from the legs below on metal3, then on metal2 under the cal
+# track, over a VDD strip between two cells
+set vbp_x [lmap x $line(starve) {expr {$x + 0.48}}]
+hwire metal2 $xmin [tcl::mathfunc::max {*}$vbp_x] $line(vbp_pad) 0.15
+set line(vbp_feed) [expr {[lindex $taps 2] + 0.77}]
+via2_at $line(vbp_feed) [expr {$line(base) - 1.0}]
+rect metal2 [expr {$line(vbp_feed) - 0.15}] [expr {$line(base) - 1.0}] [expr {$line(vbp_feed) + 0.15}] $line(vbp_pad)
+
+# well, taps and rails
+set x_left [expr {$x_mode - 1.5}]
+set x_right [expr {$x_return + 3.0}]
+rect nwell $x_left [expr {$line(base) - 0.3}] $x_right [expr {$line(yi) + 4.4}]
+set y [expr {$line(base) + 0.3}]
+rect nsd [expr {$x_left + 0.3}] [expr {$y - 0.205}] [expr {$x_right - 0.3}] [expr {$y + 0.205}]
+rect li [expr {$x_left + 0.34}] [expr {$y - 0.085}] [expr {$x_right - 0.34}] [expr {$y + 0.085}]
+rect nsc [expr {$x_left + 0.42}] [expr {$y - 0.085}] [expr {$x_right - 0.42}] [expr {$y + 0.085}]
+box values [expr {$x_left + 0.42}]um [expr {$y - 0.085}]um [expr {$x_right - 0.42}]um [expr {$y + 0.085}]um
+sky130::mcon_draw
+hwire metal1 $xmin [expr {$bias_left - 1.0}] $y 0.3
+set y $line(vss)
+box values [expr {$x_left + 0.42}]um [expr {$y - 0.085}]um [expr {$x_right - 0.42}]um [expr {$y + 0.085}]um
+sky130::subconn_draw
+sky130::mcon_draw
+hwire metal1 $xmin [expr {$bias_left - 1.0}] $y 0.3
+if {$x_right + 1.5 > $bias_left} { error "the line runs into the bias rows" }
+
+# supplies from the bias rows, taken left of their tracks
+foreach {net x chan y} [list VDD [expr {$bias_left - 1.0}] top [expr {$line(base) + 0.3}] \
+        VSS [expr {$bias_left - 1.8}] b $line(vss)] {
+    set yt [track_y $chan $net]
+    hwire metal2 $x [expr {$bias_left + 0.2}] $yt 0.19
+    via2_at $x $yt
+    rect metal3 [expr {$x - 0.19}] [expr {min($y, $yt) - 0.19}] [expr {$x + 0.19}] [expr {max($y, $yt) + 0.19}]
+    via2_at $x $y
+    via1_at $x $y
+}
+
+# ports of the line
+foreach {net x y layer} [list pw_n [expr {$xmin + 0.2}] $line(t2) metal2 cal [expr {$xmin + 0.2}] $line(t4) metal2 \
+        vbp [expr {$xmin + 0.2}] $line(vbp_pad) metal2] {
+    box values [expr {$x - 0.2}]um [expr {$y - 0.14}]um [expr {$x + 0.2}]um [expr {$y + 0.14}]um
+    label $net c $layer
+    port make [expr {[lsearch $port_order $net] + 1}]
+}
+foreach x $taps net {tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7} {
+    box values [expr {$x - 0.15}]um [expr {$top - 0.4}]um [expr {$x + 0.15}]um ${top}um
+    label $net c metal2
+    port make [expr {[lsearch $port_order $net] + 1}]
+}
+
+# dac array, from its top rail down
+set dac(top_rail) -1.2
+set dac(yv1) [expr {$dac(top_rail) - 0.95}]
+set dac(bus) [expr {$dac(yv1) - 1.5}]
+set dac(t0) [expr {$dac(bus) - 3.4}]
+set dac(yc1) [expr {$dac(t0) - 0.8}]
+set dac(yc0) [expr {$dac(yc1) - 1.0}]
+set dac(yu1) [expr {$dac(yc0) - 0.8}]
+set dac(yu0) [expr {$dac(yu1) - 1.0}]
+set dac(vss) [expr {$dac(yu0) - 1.0}]
+set dac(vbp) [expr {$dac(yu0) - 1.6}]
+set dac(yd1) [expr {$dac(yu0) - 2.3}]
+set dac(yd0) [expr {$dac(yd1) - 1.0}]
+set dac(bottom_rail) [expr {$dac(yd0) - 0.95}]
+
+# cascode gate tracks, VSS for the dummies and then the gate nets in order
+set gate_nets {}
+foreach kind $array_order {
+    set gate [lindex [dac_column $kind] 1 1]
+    if {$gate ne "" && $gate ni $gate_nets} { lappend gate_nets $gate }
+}
+set gate_nets [concat VSS [lsort $gate_nets]]
+foreach net $gate_nets {
+    set dac_track($net) [expr {$dac(t0) + 0.56 * [lsearch $gate_nets $net]}]
+    set dac_span($net) {}
+}
+set dac_track(vbp) $dac(vbp)
+set dac_span(vbp) {}
+
+lassign $size(unit) umodel uw ul
+lassign $size(cascode) cmodel cw cl
+set ustrip [expr {($ul + 0.29) / 2.0}]
+set cstrip [expr {($cl + 0.29) / 2.0}]
+set drains {}
+set gates {}
+set c 0
+foreach kind $array_order {
+    set ux [expr {$dac(x0) + $c * $dac(pitch)}]
+    set cx [expr {$ux + $ustrip + $cstrip}]
+    lassign [dac_column $kind] drain cascode
+    lassign $cascode cascode_drain gate
+    if {$cascode ne "" && $cascode_drain ne "vbn"} { error "cascode drains reach the vbn bus only" }
+    incr c
+
+    # dummy rows, every terminal on VSS
+    lassign [fet $umodel $uw $ul 1 down $ux $dac(yd0)] y0 y1 pad
+    gate_li $ux $dac(bottom_rail) $pad 0.1
+    foreach side {-1 1} { strip [expr {$ux + $side * $ustrip}] $dac(bottom_rail) [expr {$y0 + 0.2}] }
+    lassign [fet $cmodel $cw $cl 1 up $cx [expr {$dac(yv1) - $cw}]] y0 y1 pad
+    gate_li $cx $pad $dac(top_rail) 0.1
+    foreach side {-1 1} { strip [expr {$cx + $side * $cstrip}] [expr {$y1 - 0.2}] $dac(top_rail) }
+
+    # unit, source on the VSS track
+    if {$kind eq "D"} {
+        lassign [fet $umodel $uw $ul 1 up $ux $dac(yu0)] y0 y1 pad
+        mcon_at [expr {$ux + 0.9}] $pad
+    } else {
+        lassign [fet $umodel $uw $ul 1 down $ux $dac(yu0)] y0 y1 pad
+        lappend gates $ux
+        set dac(pad) $pad
+    }
+    strip [expr {$ux - $ustrip}] $dac(vss) [expr {$y0 + 0.2}]
+    via1_at [expr {$ux - $ustrip}] $dac(vss)
+    if {$drain eq "vbp"} {
+        strip [expr {$ux + $ustrip}] $dac(vbp) [expr {$y0 + 0.2}]
+        via1_at [expr {$ux + $ustrip}] $dac(vbp)
+        lappend dac_span(vbp) [expr {$ux + $ustrip}]
+    } else {
+        strip [expr {$ux + $ustrip}] [expr {$y1 - 0.2}] [expr {$dac(yc0) + 0.2}]
+    }
+
+    # cascode, drain up to the vbn bus, gate onto its track
+    lassign [fet $cmodel $cw $cl 1 up $cx $dac(yc0)] y0 y1 pad
+    if {$gate eq ""} {
+        foreach side {-1 1} {
+            strip [expr {$cx + $side * $cstrip}] [expr {$y1 - 0.2}] $dac(t0)
+            via1_at [expr {$cx + $side * $cstrip}] $dac(t0)
+        }
+        mcon_at [expr {$cx - 0.165}] $pad
+    } else {
+        strip [expr {$cx + $cstrip}] [expr {$y1 - 0.2}] [expr {$dac(bus) + 0.115}]
+        lappend drains [expr {$cx + $cstrip}]
+        mcon_at [expr {$cx - 0.165}] $pad
+        strip [expr {$cx - 0.165}] $pad $dac_track($gate)
+        via1_at [expr {$cx - 0.165}] $dac_track($gate)
+        lappend dac_span($gate) [expr {$cx - 0.165}]
+    }
+}
+
+# vbn, with the unit gates on metal2 and the cascode drains on metal1,
+# joined past the last column
+foreach x $gates { via_stack $x $dac(pad) }
+via1_at $dac(joint) $dac(pad)
+hwire metal2 [expr {[lindex $gates 0] - 0.2}] [expr {$dac(joint) + 0.2}] $dac(pad) 0.14
+strip $dac(joint) $dac(pad) $dac(bus)
+hwire metal1 [expr {[lindex $drains 0] - 0.115}] [expr {$dac(joint) + 0.115}] $dac(bus)
+via1_at $dac(joint) $dac(bus)
+hwire metal2 $dac(joint) [expr {$xmax + 0.19}] $dac(bus) 0.14
+
+# tracks, fed from the channels above on metal3
+lappend dac_span(vbp) $line(vbp_feed)
+via2_at $line(vbp_feed) $dac_track(vbp)
+rect metal3 [expr {$line(vbp_feed) - 0.19}] [expr {$dac_track(vbp) - 0.2}] \
+    [expr {$line(vbp_feed) + 0.19}] [expr {$line(base) - 0.8}]
+foreach net [concat $gate_nets vbp] {
+    if {$net eq "VSS"} { continue }
+    set xs $dac_span($net)
+    if {[info exists feed($net)]} {
+        lappend xs $feed($net)
+        via2_at $feed($net) $dac_track($net)
+        rect metal3 [expr {$feed($net) - 0.19}] [expr {$dac_track($net) - 0.2}] \
+            [expr {$feed($net) + 0.19}] [track_y a0 $net]
+    }
+    hwire metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $dac_track($net) 0.14
+}
+
+# VSS rails with taps, tracks, straps at both ends and risers from above
+foreach y [list $dac(vss) $dac(t0)] {
+    hwire metal2 [lindex $dac(strap) 0] [lindex $dac(strap) 1] $y 0.14
+}
+foreach y [list $dac(top_rail) $dac(bottom_rail)] {
+    box values [expr {[lindex $dac(strap) 0] + 0.5}]um [expr {$y - 0.085}]um [expr {[lindex $dac(strap) 1] - 0.5}]um [expr {$y + 0.085}]um
+    sky130::subconn_draw
+    sky130::mcon_draw
+    hwire metal1 $xmin $xmax $y 0.3
+}
+foreach x $dac(strap) {
+    strip $x $dac(bottom_rail) $dac(top_rail)
+    via1_at $x $dac(vss)
+    via1_at $x $dac(t0)
+}
+foreach x [list [expr {$bias_left + 0.8}] [expr {$xmax - 0.8}]] {
+    rect metal3 [expr {$x - 0.19}] [expr {$dac(top_rail) - 0.2}] [expr {$x + 0.19}] [track_y a0 VSS]
+    via2_at $x $dac(top_rail)
+    via1_at $x $dac(top_rail)
+}
+
+box values [expr {$xmax - 0.4}]um [expr {$dac(bus) - 0.14}]um [expr {$xmax + 0.19}]um [expr {$dac(bus) + 0.14}]um
+label vbn c metal2
+port make [expr {[lsearch $port_order vbn] + 1}]
+
 select top cell
+lassign [lmap v [box values] {magic::i2u $v}] x1 y1 x2 y2
+puts "mt_core: [format %.2f [expr {$x2 - $x1}]] um by [format %.2f [expr {$y2 - $y1}]] um"
 writeall force
 gds write mt_core.gds
 quit -noprompt
