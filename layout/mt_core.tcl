@@ -1,20 +1,22 @@
 # device sizes: model w l
 array set size {
-    starve     {pfet_01v8     8    0.5}
-    input_p    {pfet_01v8_lvt 3    0.35}
-    input_n    {nfet_01v8_lvt 1.5  0.15}
-    switch_p   {pfet_01v8_lvt 4    0.35}
+    starve     {pfet_01v8_lvt 12   0.5}
+    input_p    {pfet_01v8_lvt 5    0.35}
+    input_n    {nfet_01v8_lvt 2.5  0.15}
+    switch_p   {pfet_01v8_lvt 6    0.35}
     summer_p   {pfet_01v8     0.9  0.15}
     summer_n   {nfet_01v8     0.65 0.15}
     divider_p  {pfet_01v8     1.32 0.15}
     divider_n  {nfet_01v8     0.65 0.15}
     logic_p    {pfet_01v8     0.84 0.15}
     logic_n    {nfet_01v8     0.42 0.15}
-    unit       {nfet_01v8     1    2}
-    cascode    {nfet_01v8     1    0.5}
-    diode_p    {pfet_01v8     4    0.5}
-    cas_diode  {nfet_01v8     0.42 1.3}
-    cas_cap    {nfet_01v8     4    4}
+    unit       {nfet_01v8     4    2}
+    cascode    {nfet_01v8     4    0.5}
+    leg_cas    {nfet_01v8     8    0.5}
+    diode_p    {pfet_01v8_lvt 4    0.5}
+    bypass     {pfet_01v8_lvt 16   16}
+    cas_diode  {nfet_01v8     0.42 1}
+    cas_cap    {nfet_01v8     10   10}
 }
 set cas_res {w 0.35 l 80 segments 8}
 
@@ -126,6 +128,17 @@ foreach {name kind side sd gate} $rows {
     set row_sd($name) $sd
     set row_gate($name) $gate
     set row_half($name) 0
+}
+
+# bounding box of one layer in a generated cell
+proc extent {c layer} {
+    load $c
+    box values -40um -40um 40um 40um
+    select area $layer
+    set bbox [lmap v [select bbox] {magic::i2u $v}]
+    select clear
+    load mt_core
+    return $bbox
 }
 
 # device cells are made once per size and gate side
@@ -462,16 +475,16 @@ proc bit_switch {k} {
 proc dac_column {kind} {
     switch $kind {
         D { return {VSS {}} }
-        L { return {vbp {}} }
+        L { return {xleg {}} }
         F { return {cascode {vbn vcas}} }
         default { return [list cascode [list vbn gate[string index $kind 1]]] }
     }
 }
 
-set half_array {L F b3 L b2 b3 L F b1 L b3 b2 L F b3 L L F}
-set array_order [concat D D $half_array b0 [lreverse [lreplace $half_array end end L]] D D]
+set half_array {L F b3 L b2 b3 L F b1 L b3 b2 L F b3 L L}
+set array_order [concat D D $half_array b0 [lreverse $half_array] D D]
 foreach kind $array_order { incr used($kind) }
-foreach {kind count} {F 7 b0 1 b1 2 b2 4 b3 8 L 15} {
+foreach {kind count} {F 6 b0 1 b1 2 b2 4 b3 8 L 14} {
     if {$used($kind) != $count} { error "array holds $used($kind) of $kind, not $count" }
 }
 set xmin -3.0
@@ -481,11 +494,10 @@ set dac(last) [expr {$dac(x0) + ([llength $array_order] - 1) * $dac(pitch)}]
 set dac(joint) [expr {$dac(last) + 2.7}]
 set dac(strap) [list [expr {$dac(x0) - 2.2}] [expr {$dac(joint) + 0.9}]]
 
-# bias rows
-for {set k 0} {$k < 4} {incr k} { bit_switch $k }
+# bias rows, the pmos diode first so that vbp's track stays short
 set x_vbp [column main [list diode_p {VDD vbp vbp}] {}]
 riser vbp $x_vbp a0 top
-set feed(vbp) $x_vbp
+for {set k 0} {$k < 4} {incr k} { bit_switch $k }
 riser vcas [column main {} {} 1.0] a2 top
 set cursor(array) $cursor(main)
 column array {cas_diode {vcas VSS vcas}} {}
@@ -531,6 +543,7 @@ foreach p $ports {
     if {$side eq "left"} { lappend pins [list $chan $net $xmin {} riser] }
     if {$side eq "right"} { lappend pins [list $chan $net $xmax {} riser] }
 }
+lappend pins [list a0 vbp $bias_left {} riser]
 add_riser_pins
 assign_tracks $bias_left $xmax
 set height [stack_rows]
@@ -559,16 +572,19 @@ foreach side {-1 1} {
 # the ring return on metal4 at the top edge.
 
 # vertical levels, up to the top edge of the bias rows
-set line(base) [expr {$top - 16.9}]
+lassign $size(starve) model starve_w
+set starve_h [expr {$starve_w / 2.0}]
+set input_h [lindex $size(input_p) 1]
+set pull_h [lindex $size(input_n) 1]
+set line(base) [expr {$top - $starve_h - $input_h - $pull_h - 7.4}]
 if {$line(base) < 1.0} { error "the bias rows are lower than the line" }
 set line(ys) [expr {$line(base) + 1.2}]
-set line(yi) [expr {$line(ys) + 5.1}]
-foreach {name dy} {t1 4.65 t2 5.15 t3 5.65 t4 6.1 yn 6.9} {
-    set line($name) [expr {$line(yi) + $dy}]
+set line(yi) [expr {$line(ys) + $starve_h + 1.1}]
+foreach {name dy} {t1 1.65 t2 2.15 t3 2.65 t4 3.1 yn 3.9} {
+    set line($name) [expr {$line(yi) + $input_h + $dy}]
 }
 set line(vdd_bar) [expr {$line(yi) - 0.3}]
-set line(stop) [expr {$line(ys) + [lindex $size(starve) 1] / 2.0}]
-set line(vss) [expr {$line(yn) + 2.2}]
+set line(vss) [expr {$line(yn) + $pull_h + 0.7}]
 set line(cal) [expr {$line(ys) + 2.0}]
 set line(return) [expr {$top - 0.6}]
 
@@ -796,18 +812,18 @@ foreach x $taps {
     rect metal2 [expr {$x - 0.15}] $line(t4) [expr {$x + 0.15}] $top
 }
 
-# vbp bus, fed from the legs below on metal3, then on metal2 under the cal
-# track, over a VDD strip between two cells
+# vbp bus on metal2 under the cal track, fed from the bypass rail below
+# over a VDD strip between two cells
 set vbp_x [lmap x $line(starve) {expr {$x + 0.48}}]
 hwire metal2 $xmin [tcl::mathfunc::max {*}$vbp_x] $line(vbp_pad) 0.15
 set line(vbp_feed) [expr {[lindex $taps 2] + 0.77}]
-via2_at $line(vbp_feed) [expr {$line(base) - 1.0}]
-rect metal2 [expr {$line(vbp_feed) - 0.15}] [expr {$line(base) - 1.0}] [expr {$line(vbp_feed) + 0.15}] $line(vbp_pad)
+set vbp_y [track_y a0 vbp]
+rect metal2 [expr {$line(vbp_feed) - 0.15}] $vbp_y [expr {$line(vbp_feed) + 0.15}] $line(vbp_pad)
 
 # well, taps and rails
 set x_left [expr {$x_mode - 1.5}]
 set x_right [expr {$x_return + 3.0}]
-rect nwell $x_left [expr {$line(base) - 0.3}] $x_right [expr {$line(yi) + 4.4}]
+rect nwell $x_left [expr {$line(base) - 0.3}] $x_right [expr {$line(yi) + $input_h + 1.4}]
 set y [expr {$line(base) + 0.3}]
 rect nsd [expr {$x_left + 0.3}] [expr {$y - 0.205}] [expr {$x_right - 0.3}] [expr {$y + 0.205}]
 rect li [expr {$x_left + 0.34}] [expr {$y - 0.085}] [expr {$x_right - 0.34}] [expr {$y + 0.085}]
@@ -847,22 +863,25 @@ foreach x $taps net {tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7} {
 }
 
 # dac array, from its top rail down
+lassign $size(unit) umodel uw ul
+lassign $size(cascode) cmodel cw cl
 set dac(top_rail) -1.2
 set dac(yv1) [expr {$dac(top_rail) - 0.95}]
-set dac(bus) [expr {$dac(yv1) - 1.5}]
+set dac(bus) [expr {$dac(yv1) - $cw - 0.5}]
 set dac(t0) [expr {$dac(bus) - 3.4}]
 set dac(yc1) [expr {$dac(t0) - 0.8}]
-set dac(yc0) [expr {$dac(yc1) - 1.0}]
+set dac(yc0) [expr {$dac(yc1) - $cw}]
 set dac(yu1) [expr {$dac(yc0) - 0.8}]
-set dac(yu0) [expr {$dac(yu1) - 1.0}]
+set dac(yu0) [expr {$dac(yu1) - $uw}]
 set dac(vss) [expr {$dac(yu0) - 1.0}]
-set dac(vbp) [expr {$dac(yu0) - 1.6}]
+set dac(xleg) [expr {$dac(yu0) - 1.6}]
 set dac(yd1) [expr {$dac(yu0) - 2.3}]
-set dac(yd0) [expr {$dac(yd1) - 1.0}]
+set dac(yd0) [expr {$dac(yd1) - $uw}]
 set dac(bottom_rail) [expr {$dac(yd0) - 0.95}]
 
-# cascode gate tracks, VSS for the dummies and then the gate nets in order
-set gate_nets {}
+# cascode gate tracks, VSS for the dummies and then the gate nets in order.
+# The leg cascode takes its gate from the vcas track as well.
+set gate_nets {vcas}
 foreach kind $array_order {
     set gate [lindex [dac_column $kind] 1 1]
     if {$gate ne "" && $gate ni $gate_nets} { lappend gate_nets $gate }
@@ -872,11 +891,9 @@ foreach net $gate_nets {
     set dac_track($net) [expr {$dac(t0) + 0.56 * [lsearch $gate_nets $net]}]
     set dac_span($net) {}
 }
-set dac_track(vbp) $dac(vbp)
-set dac_span(vbp) {}
+set dac_track(xleg) $dac(xleg)
+set dac_span(xleg) {}
 
-lassign $size(unit) umodel uw ul
-lassign $size(cascode) cmodel cw cl
 set ustrip [expr {($ul + 0.29) / 2.0}]
 set cstrip [expr {($cl + 0.29) / 2.0}]
 set drains {}
@@ -909,10 +926,10 @@ foreach kind $array_order {
     }
     strip [expr {$ux - $ustrip}] $dac(vss) [expr {$y0 + 0.2}]
     via1_at [expr {$ux - $ustrip}] $dac(vss)
-    if {$drain eq "vbp"} {
-        strip [expr {$ux + $ustrip}] $dac(vbp) [expr {$y0 + 0.2}]
-        via1_at [expr {$ux + $ustrip}] $dac(vbp)
-        lappend dac_span(vbp) [expr {$ux + $ustrip}]
+    if {$drain eq "xleg"} {
+        strip [expr {$ux + $ustrip}] $dac(xleg) [expr {$y0 + 0.2}]
+        via1_at [expr {$ux + $ustrip}] $dac(xleg)
+        lappend dac_span(xleg) [expr {$ux + $ustrip}]
     } else {
         strip [expr {$ux + $ustrip}] [expr {$y1 - 0.2}] [expr {$dac(yc0) + 0.2}]
     }
@@ -945,12 +962,68 @@ hwire metal1 [expr {[lindex $drains 0] - 0.115}] [expr {$dac(joint) + 0.115}] $d
 via1_at $dac(joint) $dac(bus)
 hwire metal2 $dac(joint) [expr {$xmax + 0.19}] $dac(bus) 0.14
 
+# leg cascode at the left end, drain on the vbp rail, sources joined below
+# and taken down to the leg track, gate fed from the vcas track
+lassign $size(leg_cas) model w l
+set x_lc [expr {$xmin + 2.2}]
+set y0 [expr {max(0.5, $vbp_y - $w / 4.0)}]
+if {$vbp_y < $y0 + 0.4 || $vbp_y > $y0 + $w / 2.0 - 0.4} { error "vbp rail misses the leg cascode's drain" }
+lassign [fet $model [expr {$w / 2.0}] $l 2 up $x_lc $y0] y0 y1 pad
+set pitch [expr {$l + 0.29}]
+via1_at $x_lc $vbp_y
+set y_src [expr {$y0 - 0.6}]
+foreach side {-1 1} { strip [expr {$x_lc + $side * $pitch}] $y_src [expr {$y0 + 0.2}] }
+hwire metal1 [expr {$x_lc - $pitch - 0.115}] [expr {$x_lc + $pitch + 0.115}] $y_src
+via1_at $x_lc $y_src
+via2_at $x_lc $y_src
+rect metal3 [expr {$x_lc - 0.19}] [expr {$dac_track(xleg) - 0.2}] [expr {$x_lc + 0.19}] [expr {$y_src + 0.2}]
+via2_at $x_lc $dac_track(xleg)
+lappend dac_span(xleg) $x_lc
+set x_gate [expr {$x_lc - 1.6}]
+rect li [expr {$x_gate - 0.085}] [expr {$pad - 0.085}] [expr {$x_lc + $pitch - 0.145}] [expr {$pad + 0.085}]
+via_stack $x_gate $pad
+via2_at $x_gate $pad
+rect metal3 [expr {$x_gate - 0.19}] [expr {$dac_track(vcas) - 0.2}] [expr {$x_gate + 0.19}] [expr {$pad + 0.2}]
+via2_at $x_gate $dac_track(vcas)
+lappend dac_span(vcas) $x_gate
+
+# bypass capacitors right of it, their wells merged with the line's well and
+# their guard rings strapped up to its VDD rail
+lassign $size(bypass) model w l
+set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 \
+    guard 1 topc 0 botc 1 viagl 100 viagr 100]
+lassign [extent $cap_cell nwell] cx1 cy1 cx2 cy2
+lassign [extent $cap_cell polycont] px1 py1 px2 py2
+lassign [extent $cap_cell pdiff] dx1 dy1 dx2 dy2
+set cap_sd [expr {$dx2 - 0.24}]
+set cap_ring [expr {$cx2 - 0.265}]
+set cap_y [expr {$line(base) - 0.3 - $cy2}]
+set cap_left [expr {$x_lc + $pitch + 1.1}]
+set cap_xs {}
+set x [expr {$cap_left - $cx1}]
+foreach k {1 2} {
+    box values 0 0 0 0
+    getcell $cap_cell child 0 0 parent ${x}um ${cap_y}um
+    lappend cap_xs $x
+    set pad [expr {$cap_y + ($py1 + $py2) / 2.0}]
+    strip $x $pad $vbp_y
+    via1_at $x $vbp_y
+    foreach side {-1 1} {
+        rect metal1 [expr {$x + $side * $cap_sd}] [expr {$cap_y - 3.0}] [expr {$x + $side * ($cap_ring + 0.085)}] [expr {$cap_y + 3.0}]
+        strip [expr {$x + $side * $cap_ring}] [expr {$cap_y + $cy2 - 1.0}] [expr {$line(base) + 0.3}]
+    }
+    set x [expr {$x + $cx2 - $cx1 + 0.6}]
+}
+set cap_right [expr {[lindex $cap_xs end] + $cx2}]
+rect nwell $cap_left [expr {$cap_y + $cy1}] $cap_right $line(base)
+
+# vbp rail from the leg cascode to the bias rows' track. Past the capacitors
+# it runs over a strip of their well, which keeps it off the substrate.
+hwire metal2 [expr {$x_lc - 0.2}] [expr {$bias_left + 0.2}] $vbp_y [expr {$track_width / 2.0}]
+rect nwell $cap_right [expr {$vbp_y - 0.8}] [expr {$bias_left - 0.5}] [expr {$vbp_y + 0.8}]
+
 # tracks, fed from the channels above on metal3
-lappend dac_span(vbp) $line(vbp_feed)
-via2_at $line(vbp_feed) $dac_track(vbp)
-rect metal3 [expr {$line(vbp_feed) - 0.19}] [expr {$dac_track(vbp) - 0.2}] \
-    [expr {$line(vbp_feed) + 0.19}] [expr {$line(base) - 0.8}]
-foreach net [concat $gate_nets vbp] {
+foreach net [concat $gate_nets xleg] {
     if {$net eq "VSS"} { continue }
     set xs $dac_span($net)
     if {[info exists feed($net)]} {
