@@ -16,7 +16,9 @@ sim: logic
 
 layout:
 	mkdir -p build/layout
+	rm -f build/layout/mt_core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/mt_core.tcl </dev/null
+	test -s build/layout/mt_core.gds
 	$(PYTHON_EXE) layout/mt_core_png.py build/layout/mt_core.gds doc/mt_core_layout.png
 
 model:

@@ -80,9 +80,7 @@ xc3_6 vbn gate3 x3_6 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xm3_7 x3_7 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xc3_7 vbn gate3 x3_7 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* leg into the pmos diode, fourteen units
-* no cascode here: a regular-vt pmos diode leaves only 0.15 to 0.2 V at 1.57 V, -40 C,
-* so the leg is made of the units, which saturate there and barely follow their drain
+* leg into the pmos diode, fourteen units under one cascode
 xleg_0 xleg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xleg_1 xleg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xleg_2 xleg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -98,7 +96,7 @@ xleg_11 xleg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xleg_12 xleg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xleg_13 xleg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlc vbp vcas xleg VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=2 $ one cascode for the leg, two fingers on a shared drain, so vbp carries little capacitance to VSS
-xpd vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of a starve device
+xpd vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ sets the starve current at 3.4 times the leg
 xcb1 VDD vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ with xcb2 about 4 pF, holds vbp to VDD at 20 MHz
 xcb2 VDD vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends mt_dac

@@ -57,8 +57,8 @@ xw7 w6 w7 vbp VDD VSS mt_dcell
 
 * eighth half cell, its output is the latch's reset
 xsp8 sp8 vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as mt_dcell
-xip8 reset_n w7 sp8 VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as mt_dcell
-xin8 reset_n w7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as mt_dcell
+xip8 reset_n w7 sp8 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as mt_dcell
+xin8 reset_n w7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as mt_dcell
 
 * a summer input and a divider input on each node, as on the line's taps
 xlnr VSS rep VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88

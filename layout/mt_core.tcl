@@ -1,8 +1,8 @@
 # device sizes: model w l
 array set size {
     starve     {pfet_01v8_lvt 12   0.5}
-    input_p    {pfet_01v8_lvt 5    0.35}
-    input_n    {nfet_01v8_lvt 2.5  0.15}
+    input_p    {pfet_01v8_lvt 6    0.35}
+    input_n    {nfet_01v8_lvt 3    0.15}
     switch_p   {pfet_01v8_lvt 6    0.35}
     summer_p   {pfet_01v8     0.9  0.15}
     summer_n   {nfet_01v8     0.65 0.15}
@@ -13,7 +13,7 @@ array set size {
     unit       {nfet_01v8     4    2}
     cascode    {nfet_01v8     4    0.5}
     leg_cas    {nfet_01v8     8    0.5}
-    diode_p    {pfet_01v8_lvt 4    0.5}
+    diode_p    {pfet_01v8_lvt 3.5  0.5}
     bypass     {pfet_01v8_lvt 16   16}
     cas_diode  {nfet_01v8     0.42 1}
     cas_cap    {nfet_01v8     10   10}
