@@ -174,3 +174,165 @@ no edge, and ``ring_div`` is idle until ``cal``, so the counter stayed unknown
 and the first decision of the search was wrong. These flops now take the
 output of the reset synchroniser, which ``rst_n`` still asserts at once and
 which is released before ``cal`` starts the ring.
+
+Second circuit
+==============
+
+The notes below record the rework of the delay path, the bias chain and the
+pulse-width controller after the first circuit missed the ripple row and the
+slow corner. Figures marked "scratch" come from one-off ngspice decks with an
+ideal bias current, kept out of the project. Figures marked "estimated"
+come from ``signoff sim`` on the schematic with wire loads estimated for a
+compact layout (3 to 4 fF on each cell's internal node and tap, 1.5 fF on
+each starve node, 10 fF on ``tap0``, 60 fF on ``vbp`` and ``vbn``), before
+the drawn core was extracted. Figures marked "extracted" come from the benches
+with ``mt_core`` simulated from its layout.
+
+PMOS-starved stage
+------------------
+
+Each inverter of ``mt_dcell`` is now starved on the PMOS side only, with a
+low-Vt PMOS input (l = 0.35 um) and an unstarved low-Vt NMOS pull-down, so
+every edge of a cell passes one slow starved rise and one fast fall. With an
+ideal bias current and no wiring, the static supply slope of the line at
+250 ps was -0.27, +0.01 and +0.32 at ss, tt and ff (scratch, inputs 3 and
+1.5 um). Two mechanisms pull in opposite directions. At ss the charge that
+the node between the starve and input devices holds at VDD is dumped onto
+the output when the input falls, and that charge grows with VDD, so the
+delay falls with VDD. At ff the Miller charge of the input on the fast edge
+dominates and the delay rises with VDD. Their spread over the corners stayed
+near 0.6 for every size tried, and a wider input moves both ends towards
+positive slopes. A Miller capacitor between input and output made both ends
+worse, because the extra load needs more current. A replica of the input
+device in the PMOS diode's leg moved every corner by about +0.1 but leaves
+the leg no headroom at high current.
+
+Wire load costs headroom at ss
+------------------------------
+
+With 5 fF of wiring on each cell node, 250 ps needs about 20 % more starve
+current, and the slope at ss fell from -0.27 to -0.55 (scratch). The first
+drawn ``mt_core`` placed every device in its own guard ring and carried 12 fF
+on each internal node and tap and 23 to 25 fF on ``tap0`` and ``tap7``. The
+line then ran 75 % slow at ss and could not trim to 250 ps (extracted
+``ripple`` at ss and code 8, 232 ps pp). The layout was redrawn as a compact
+row at a fixed pitch, with the starve devices folded beside their inputs,
+shared well and substrate taps, and ``calmux`` beside the last cell so that
+``tap7`` carries no return wire. The extracted wiring fell to about 3.9 fF on
+each internal node, 1.9 fF on each starve node and 3.8 fF on each tap, with
+taps 1 to 7 equal within 3 %.
+
+Leg of the PMOS diode
+---------------------
+
+The NMOS leg that feeds the PMOS diode has only the room that the diode
+leaves below it. With regular-Vt starve devices and diode the leg sat at
+0.14 V against a saturation voltage of 0.09 V at 1.57 V, -40 C, and its
+output conductance was 0.68 of its current per volt. The ``ripple`` bench
+gave a DAC and mirror term of -61 ps (rise) at ss, the largest of the three
+(estimated). Low-Vt starve devices and diode, one flavour and one length,
+raise ``vbp`` by about 0.3 V at ss and leave room for a cascode on the leg.
+The stages' own term at ss grew from -35 to -50 ps, but the DAC term fell to
+-20 ps. The DAC's unit mirror devices were widened to 4 um at 2 um length so
+that the leg's saturation voltage is about 0.1 V.
+
+Capacitance from vbp to VSS
+---------------------------
+
+With the leg cascoded the DAC term was still -18 to -27 ps at ss and ff
+(estimated). The 20 MHz ripple drives a displacement current through every
+capacitance from ``vbp`` to VSS (the leg's cascode drains and the wiring),
+and that current is taken from the PMOS diode, whose gate-source voltage then
+moves. The leg now has one cascode with two fingers on a shared drain, and
+about 4 pF of low-Vt MOS capacitance ties ``vbp`` to VDD, which roughly
+halves the term. With the 1/gm of the diode the bypass gives ``vbp`` a time
+constant of about 15 ns, so the first count cycles after a code change in
+the search see a current that is still settling. The cascode bias of the
+DAC gained a 0.8 pF capacitor to VSS, because its resistor from VDD put
+ripple on the cascode gates.
+
+Reference
+---------
+
+``mt_iref`` keeps its degenerated copy from a ``res_high_po`` branch, so its
+static supply exponent is 0.80 to 0.82. The copy device is low-Vt against a
+regular-Vt diode, so that both stay in strong inversion while the exponent
+stays below 1. The output mirror's gate is filtered by a kit resistor and a
+low-Vt MOS capacitor to VDD, and the output is a long four-unit PMOS with a
+short cascode in its own well, biased from its own 2 uA branch. Its 20 MHz
+gain d ln I / d ln VDD is 0.02 to 0.03 at 0.8 V (scratch ``.ac`` and
+transient), it settles to 1 % within 0.44 to 0.52 us of a 100 ns supply ramp,
+and its current is 40.5, 33.4 and 50.2 uA at tt, ss and ff (scratch). MIM
+filter capacitors in a first version took 1.4 to 2.5 us to charge, and a
+copy device near weak inversion broke the overdrive rule. The reference's
+term in ``ripple`` is under 1 ps at every corner.
+
+Pulse width with the PMOS-starved mux
+-------------------------------------
+
+``dmux`` delays ``tap0``'s rise by its slow starved transition (355 ps at
+tt) and its fall by the fast one (89 ps). ``mt_pwc`` now drives an enabled
+copy of ``mt_mux`` from ``pw_n`` with ``tap0``'s load, followed by seven
+cells, and the latch is reset by the falling output of an eighth half cell,
+the chain's fast edge. ``pw_n`` is the latch's own node, so the pulse ends one
+gate after the reset. With an output inverter behind the latch the pulse was
+7 tau plus 317 ps at tt; without it, 7 tau plus about 220 ps. A latch NAND
+too weak for the two mux inputs on ``pw_n`` slowed ``tap0``'s rise and
+shortened the first tap delay by 20 ps, so its pull-down devices are 4 um
+wide.
+
+Ripple row attempts
+-------------------
+
+The row holds the tap span under 100 mV pp, 20 MHz ripple at the code
+nearest 250 ps. Each attempt is the ``ripple`` bench at that code, worse
+edge, with the three terms on the rising edge at ss (reference, DAC and
+mirror, stages).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ss
+     - ff
+     - Terms at ss (ps)
+   * - 0
+     - first circuit, stages starved on both sides (schematic)
+     - 101
+     - 307
+     - 34
+     - -92, -80, -133
+   * - 1
+     - PMOS-starved stage with regular-Vt starve devices, cascoded DAC with
+       an uncascoded leg, filtered reference (estimated)
+     - 
+     - 101
+     - 
+     - -1, -61, -35
+   * - 2
+     - low-Vt starve devices and diode, cascoded leg (estimated)
+     - 
+     - 77
+     - 29
+     - -1, -20, -50
+   * - 3
+     - 2 pF from ``vbp`` to VDD (estimated)
+     - 
+     - 71
+     - 15
+     - 0, -14, -53
+   * - 4
+     - inputs 5 and 2.5 um, one leg cascode, 4 pF bypass, filtered cascode
+       bias (estimated)
+     - 23
+     - 53
+     - 16
+     - 0, -8, -40
+   * - 5
+     - inputs 6 and 3 um (estimated)
+     - 17
+     - 46
+     - 19
+     - 0, -8, -35
