@@ -687,10 +687,11 @@ proc output {x next copy} {
     global line taps
     hwire metal1 [expr {$x - 0.115}] [expr {$next - 0.3}] $line(t2)
     # tap7 drives the divider itself. The strap of a copy alone, with a
-    # metal1 stub along it, gives it the wire of the other taps.
+    # metal1 stub along it, gives it the wire of the other taps. The stub
+    # starts 1.5 um into the pmos row, where its load matches theirs.
     if {$copy == 0} {
         rect li [expr {$x + 0.695}] $line(copy_pad) [expr {$x + 0.865}] $line(copy_npad)
-        strip [expr {$x + 0.78}] $line(yi) [expr {$line(vss) - 0.45}]
+        strip [expr {$x + 0.78}] [expr {$line(yi) + 1.5}] [expr {$line(vss) - 0.45}]
     } else {
         load_pair divider [expr {$x + 0.78}]
         mcon_at [expr {$x + 0.78}] $line(t2)
@@ -862,10 +863,20 @@ foreach x $taps net {tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7} {
     port make [expr {[lsearch $port_order $net] + 1}]
 }
 
-# dac array, from its top rail down
+# bypass capacitor cell, hung from the line's well
+lassign $size(bypass) model w l
+set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 \
+    guard 1 topc 0 botc 1 viagl 100 viagr 100]
+lassign [extent $cap_cell nwell] cx1 cy1 cx2 cy2
+lassign [extent $cap_cell polycont] px1 py1 px2 py2
+lassign [extent $cap_cell pdiff] dx1 dy1 dx2 dy2
+set cap_y [expr {$line(base) - 0.3 - $cy2}]
+
+# dac array, from its top rail down. The rail keeps its distance to the
+# capacitor wells, so a taller line lowers the array.
 lassign $size(unit) umodel uw ul
 lassign $size(cascode) cmodel cw cl
-set dac(top_rail) -1.2
+set dac(top_rail) [expr {min(-1.2, $cap_y + $cy1 - 0.9)}]
 set dac(yv1) [expr {$dac(top_rail) - 0.95}]
 set dac(bus) [expr {$dac(yv1) - $cw - 0.5}]
 set dac(t0) [expr {$dac(bus) - 3.4}]
@@ -989,15 +1000,8 @@ lappend dac_span(vcas) $x_gate
 
 # bypass capacitors right of it, their wells merged with the line's well and
 # their guard rings strapped up to its VDD rail
-lassign $size(bypass) model w l
-set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 \
-    guard 1 topc 0 botc 1 viagl 100 viagr 100]
-lassign [extent $cap_cell nwell] cx1 cy1 cx2 cy2
-lassign [extent $cap_cell polycont] px1 py1 px2 py2
-lassign [extent $cap_cell pdiff] dx1 dy1 dx2 dy2
 set cap_sd [expr {$dx2 - 0.24}]
 set cap_ring [expr {$cx2 - 0.265}]
-set cap_y [expr {$line(base) - 0.3 - $cy2}]
 set cap_left [expr {$x_lc + $pitch + 1.1}]
 set cap_xs {}
 set x [expr {$cap_left - $cx1}]
