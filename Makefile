@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MT_CAL_TARGET ?=
 
-.PHONY: all logic sim layout model test signoff check clean
+.PHONY: all logic sim layout model test signoff check crossed clean
 
 all: logic
 
@@ -28,12 +28,28 @@ model:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+# the configurations run side by side, each into its own log, shown in order afterwards
+signoff: logic layout
+	@rm -rf build/runs; mkdir -p build/runs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/runs/$$name.log; \
+	  test "$$(cat build/runs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 check: test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# crossings of the locked corners, run by hand and recorded in doc/design_notes.rst
+CROSSED := ss_high_supply ff_low_supply ss_passives_low ff_passives_high
+crossed: logic layout
+	@set -e; for corner in $(CROSSED); do for bench in dline ripple; do \
+	  $(SIGNOFF) sim signoff/crossed/mautap_crossed.toml $$bench --corner $$corner --out build/crossed/$$bench-$$corner; \
+	done; done
 
 clean:
 	rm -rf build

@@ -21,7 +21,7 @@ xn2d p1 ng s2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps
 xr2 s2 VSS VSS sky130_fd_pr__res_high_po w=1 l=24 $ sets 10 uA and an exponent of 0.8
 
 * pmos diode
-xp1 p1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ large area for matching
+xp1 p1 p1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=4 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ large area for matching; the output is 4.4 times this
 
 * cascode bias
 xn4 pc ng VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 2 uA

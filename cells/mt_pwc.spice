@@ -94,7 +94,8 @@ xdp6 VDD w6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd
 xdn7 VSS w7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xdp7 VDD w7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
 
-* wire estimates
+* wire estimates: tap0's extracted load on rep; on the cells, a tap's 4 fF and 2 fF for
+* the wiring inside the line's cells, so the chain runs at the extracted line's delay
 crep rep VSS 10f
 cw1 w1 VSS 6f
 cw2 w2 VSS 6f

@@ -336,3 +336,81 @@ mirror, stages).
      - 46
      - 19
      - 0, -8, -35
+
+Layout of mt_core
+-----------------
+
+``layout/mt_core.tcl`` places the kit's device generators and draws its own
+straight wires. The line is one row at a 5.4 um cell pitch along the top
+edge, with each starve device folded into two fingers under its input device,
+one n-well with a shared n-tap, and a p-tap strip with the VSS rail. The
+balance devices on ``mid`` and the divider-input copies sit beside their
+nodes. ``calmux`` sits beside ``d7`` and returns its output to ``tap0`` on
+metal4, so ``tap0`` carries the return wire and taps 1 to 7 are equal within
+0.5 %. The line has no dummy cell at its ends: the seven delay cells see
+the same neighbours, but the two muxes at the row's ends do not. The DAC
+below is one active row in common-centroid order about the bit-0 unit,
+inside a ring of dummies, with the leg units among the switched ones. Its
+cascode and bypass capacitors fill the space under the line.
+
+Extracted wiring (``signoff extract``, capacitance only): 4.2 fF on each
+cell's ``mid``, 2.0 fF on each starve node, 4.1 fF on each of taps 1 to 7,
+10.0 fF on ``tap0``, 58 fF on ``vbp`` (8.7 fF of it to VSS, 37 fF to VDD)
+and 97 fF on ``vbn``. Diffusion strips are contacted in metal1 only at the
+end where their link leaves, and the gate straps and the ``mid`` runner are on
+li. Their series resistance is not in the extraction.
+
+``mt_pwc`` is not drawn. Its schematic carries ``tap0``'s extracted load on
+the copy of ``dmux`` and 6 fF on each width cell, a tap's 4 fF and 2 fF for
+the wiring that the line's cells carry inside, so its chain runs at the
+extracted line's delay. With 2 fF the chain ran 4 % faster than the line and
+the pulse came out at 7.5 unit delays (``dline``, tt).
+
+Crossed corners
+---------------
+
+``make crossed`` runs ``dline`` and ``ripple`` at four crossings of the
+locked corners, outside CI: ss devices at 1.98 V and -40 C (slow and cold at
+high supply), ff devices at 1.62 V and 85 C (fast and hot at low supply), and
+the passives against the devices (ss with low resistors and capacitors, ff
+with high ones). Every block worked at every crossing, and no row missed.
+Figures are from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code nearest 250 ps, codes spare
+     - Unit delay at code 8, rise / fall (ps)
+     - Pulse width at code 8 (unit delays)
+     - Ripple span (ps pp)
+     - DAC and stages terms, rise (ps)
+   * - ss, 1.98 V, -40 C, passives high
+     - 9, 6
+     - 266 / 272
+     - 7.63
+     - 8.4
+     - -3.7, +8.4
+   * - ff, 1.62 V, 85 C, passives low
+     - 8, 7
+     - 244 / 251
+     - 7.94
+     - 20.2
+     - -6.1, -6.5
+   * - ss, 1.62 V, -40 C, passives low
+     - 9, 6
+     - 258 / 258
+     - 8.18
+     - 39.0
+     - -3.8, -30.9
+   * - ff, 1.98 V, 85 C, passives high
+     - 9, 6
+     - 260 / 273
+     - 7.46
+     - 26.0
+     - -9.7, +25.6
+
+The rise and fall at code 8 differ by 5 % with ff devices and high
+passives, against the 3 % that the plan allows a unit delay. Its cause was
+not studied, and the trimmed delay at that crossing is judged by no bench,
+because ``top`` runs only at the locked corners.

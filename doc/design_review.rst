@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work against the specification and its
-locked limits, and a second review added two cases about the envelope. The
-table keeps each failing case that held for the plan, its severity, the fix,
-and the run that covers it with that run's latest result. Results are from
-schematic simulations through ``signoff sim`` or ``signoff run``. Cases
-marked open are listed in ``signoff/pending``.
+locked limits, and a second review added two cases about the envelope
+(rows 1 to 12). After the first circuit a third round decomposed the ripple
+span of that circuit in a scratch copy and reviewed the revised plan (rows
+R1 to R20). The table keeps each failing case that held for the plan, its
+severity, the fix, and the run that covers it with that run's latest result.
+Results name their bench. ``mt_core`` is simulated from its extracted layout
+in every bench, and the other blocks are schematics. Cases marked open are
+listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +133,136 @@ marked open are listed in ``signoff/pending``.
        1.68 ns and seven steps, because the width cells lacked the divider
        load. Now 2148, 2240 and 2149 ps at tt, ss and ff, with
        eight steps at every corner. The width is open at ss.
+   * - R1
+     - A fully starved stage's delay does not go as VDD^(1-k), so the
+       reference's exponent made most of the first circuit's span at tt.
+     - High
+     - The reference's 20 MHz gain is designed separately from its static
+       exponent: its output gate is filtered to VDD and its output is
+       cascoded.
+     - ``ripple`` at tt, ss and ff, reference term
+     - Met. The reference term is under 1 ps at every corner (extracted core).
+   * - R2
+     - The DAC was no cascode mirror, its series switches had 74 to 83 mV of
+       overdrive and its leg fell into triode at ss.
+     - High
+     - Cascoded units on the diode side, switched by their cascode gates
+       between a cascode bias referred to VSS and VSS. Low-Vt starve devices
+       and diode give the leg room for one cascode. A 4 pF bypass ties
+       ``vbp`` to VDD.
+     - ``ripple`` DAC and mirror term; ``dline`` at every corner
+     - DAC and mirror term -12 ps at ss, -5 ps at tt and ff (rise, extracted).
+   * - R3
+     - The stages sped up with VDD at ss and slowed down at ff.
+     - High
+     - PMOS-starved stage with low-Vt inputs. Its spread between ss and ff
+       stays near 0.6 in d ln span / d ln VDD, and the input width centres
+       it (design notes, "PMOS-starved stage").
+     - ``ripple`` stages term at each corner
+     - Stages term -22, +3 and +24 ps at ss, tt and ff (rise, extracted).
+   * - R4
+     - ``ripple`` held code 8 at every corner.
+     - High
+     - ``ripple`` and ``dline`` find the code nearest 250 ps in their own
+       runs by a binary search and hold it.
+     - ``ripple`` and ``dline`` print the code
+     - Codes 9, 12 and 5 at tt, ss and ff (extracted).
+   * - R5
+     - The static slope understates the 20 MHz response.
+     - Medium
+     - The budget is taken from ``ripple``, and the static slope of
+       ``dline`` gates nothing.
+     - ``ripple``
+     - Span 10.5, 40.0 and 24.2 ps pp at tt, ss and ff against 50 (extracted).
+   * - R6
+     - No spare codes at ss once extracted.
+     - High
+     - Range centred with six fixed units and a reference raised by 10 %, and
+       an own row ``trim_spare_codes`` (at least 2).
+     - ``dline`` at every corner
+     - Spare codes 6, 3 and 5 at tt, ss and ff (extracted).
+   * - R7
+     - Rise and fall split and the pulse was 2240 ps at ss.
+     - High
+     - Every cell edge passes one slow starved rise and one fast fall, with
+       ``mid`` loaded like a tap. The pulse-width controller carries a copy
+       of ``dmux`` and ends the pulse on the chain's fast edge.
+     - ``top`` rows ``unit_delay`` and ``chip_pulse_width`` at every corner
+     - See rows 2, 5 and 12.
+   * - R8
+     - Test inputs described as made by hand.
+     - Low
+     - Each test input has the command that made it.
+     - ``tests/cases/README.md``
+     - Met. Every input there is made by the command that the README gives,
+       and each command reproduces its committed file.
+   * - R9
+     - Filtering the reference fully breaks ff, where the reference cancelled
+       the stages.
+     - High
+     - The PMOS-starved stage's own term is small enough at ff that the
+       reference is filtered to a gain near zero.
+     - ``ripple`` at ff
+     - Met at ff, 24.2 ps (extracted).
+   * - R10
+     - Three budgets added as magnitudes exceed the row.
+     - Medium
+     - The terms are printed signed, and the sum is judged by the row itself.
+     - ``ripple`` terms
+     - At ss the DAC and stages terms are -12 and -22 ps (rise), and the span
+       is 40 ps.
+   * - R11
+     - The ss step and the trim left one code spare at ss.
+     - Medium
+     - Own row on the spare codes. The ss step is 16 ps (6.4 % of 250 ps),
+       above the 6 % budget of the plan.
+     - ``dline`` at ss
+     - Spare codes 3 at ss. The step is open against the plan's budget, not
+       against a row.
+   * - R12, R18
+     - The ring arithmetic assumed m = 0.5, and a target from the tt step
+       leaves the ss search slow.
+     - Medium
+     - m is re-measured on the extracted line (1.04, 1.14 and 1.20 at ss,
+       tt and ff), and the target (65) is the count of 242.5 ps, half an ss
+       step below 250 ps.
+     - ``dline`` ring; ``top`` unit delay
+     - See row 5. The logic bench covers ring_div periods up to 14 ns only.
+   * - R13
+     - ``top`` exceeds its CPU bound.
+     - Medium
+     - None yet. The extracted core and the larger DAC added devices.
+     - CI time printed
+     - ``top`` takes about 45 minutes a corner on one thread, over the 30 of
+       the plan (listed as ``top_runtime``).
+   * - R14, R19, R20
+     - The PMOS-starved stage was the flattest found, but its ss term needed
+       a lever, and a starve device next to the output was worse.
+     - High
+     - Starve device kept at the rail. Low-Vt starve devices (with the
+       diode) and wider inputs (6 and 3 um) move the stage's ss term from
+       -0.44 towards zero while ff stays under its budget.
+     - ``ripple`` with its terms
+     - See R3. Attempts are listed in the design notes ("Ripple row
+       attempts").
+   * - R15
+     - With the PMOS-starved stage no reference gain helps at ss.
+     - High
+     - Reference filtered to a gain of 0.02 to 0.03.
+     - ``ripple`` reference term
+     - Met, see R1.
+   * - R16
+     - A single PMOS-starved mux shortens every pulse by nearly a unit
+       delay.
+     - High
+     - ``mt_pwc`` drives an enabled copy of ``mt_mux`` with ``tap0``'s load
+       before its width cells.
+     - ``top`` rows ``chip_pulse_width`` and ``envelope_steps``
+     - See row 12.
+   * - R17
+     - Starve devices and diode of different flavours double the ss step.
+     - High
+     - One flavour (low-Vt) and one length (0.5 um) for the diode and every
+       starve device.
+     - ``dline`` steps at every corner
+     - Steps 13.0, 16.0 and 10.6 ps at tt, ss and ff (rise, extracted).

@@ -3,10 +3,11 @@
 `timescale 1ns / 100ps
 
 module mt_cal #(
-  // ring_div period is 4 (7 + m) tau, and the mux measures m = 1.24 (dline
-  // ring, tt). At tau = 242 ps, half a 16 ps code step under 250 ps, the
-  // 512.8 ns window holds 512.8 / (4 x 8.24 x 0.242) = 64.3 edges.
-  parameter int TARGET = 64
+  // ring_div period is 4 (7 + m) tau, and the extracted line measures
+  // m = 1.04 to 1.21 (dline ring, ss to ff). At tau = 242.5 ps, half a 15 ps
+  // ss step under 250 ps, the 512.8 ns window holds
+  // 512.8 / (4 x 8.14 x 0.2425) = 64.9 edges.
+  parameter int TARGET = 65
 ) (
   input  logic       clk,
   input  logic       rst_n,

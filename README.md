@@ -9,10 +9,10 @@ switched-capacitor units add the tap outputs into a mid-rail output. At
 power-up the line is closed into a ring oscillator through its calibration
 mux, the ring is counted against the 62.4 MHz reference, and a binary search
 sets the 4-bit bias DAC. Every stage that sets a delay, the muxes included, is
-starved by the same trimmed current, and that current is drawn from a
-reference that rises with the supply. This is meant to keep the delay
-steady while the logic of the microcontroller shares the supply, which the
-present circuit does not yet achieve at tt and ss (see Results).
+starved on its PMOS side by the same trimmed current. That current is
+copied from a reference that rises with the supply and whose output is
+filtered, so the 20 MHz ripple of the microcontroller's logic on the shared
+supply reaches the starve current only through the stages themselves.
 
 The tapped delay line, its ring calibration and the charge-domain summation
 follow G. Singh et al., "An IR-UWB IEEE 802.15.4z Compatible Coherent
@@ -21,16 +21,24 @@ Circuits, 2021, Sections IV-B and V.
 
 ```
  in --> mt_pwc --pw_n--> dmux --+                                  mt_summer
-        8-unit width          tap0 --> D1 --> D2 ... D7 --> tap7   8 gated units
- mute ------> (blocks pulses) calmux-+                      |      + cap_mim_m3_1
-                                (ring, inverting) <---------+      --> env (mid-rail)
+        mux copy + 7.5    tap0 --> D1 --> D2 ... D7 --> tap7       8 gated units
+        unit widths           calmux-+                      |      + cap_mim_m3_1
+ mute ------> (blocks pulses)   (ring, inverting) <---------+      --> env (mid-rail)
  cal -----------> calmux / dmux enables                     |
                                                 mt_div2 <---+
- mt_iref --vbn--> mt_dac --vbn, vbp--> every starved stage  |
- (res_high_po)    4-bit diode units                         v
-                        ^                          ring_div --> mt_cal (SystemVerilog)
-                        +---------- code[3:0] <---------------- clk 62.4 MHz, rst_n
+ mt_iref --iref--> mt_dac --vbp--> every starved stage      |
+ (res_high_po,     cascoded binary units,                   v
+  filtered)        switched by their cascode gates  ring_div --> mt_cal (SystemVerilog)
+                        ^                                      clk 62.4 MHz, rst_n
+                        +---------- code[3:0] <----------------
 ```
+
+`mt_core` (the delay line, both muxes and the DAC) is drawn in Magic from the
+kit's device generators and simulated from its extracted layout in every
+bench. The other blocks are schematics with junction areas and estimated
+wire loads.
+
+![mt_core layout](doc/mt_core_layout.png)
 
 ## Results
 
@@ -87,27 +95,29 @@ The full list of open items is `signoff/pending`, which CI prints.
 
 | Block | File | Ports |
 |---|---|---|
-| `mt_dcell` | `cells/mt_dcell.spice` | `in out vbn vbp VDD VSS` |
-| `mt_mux` | `cells/mt_mux.spice` | `a en out vbn vbp VDD VSS` |
-| `mt_dac` | `cells/mt_dac.spice` | `vbn code3 code2 code1 code0 vbp VDD VSS` |
+| `mt_dcell` | `cells/mt_dcell.spice` | `in out vbp VDD VSS` |
+| `mt_mux` | `cells/mt_mux.spice` | `a en out vbp VDD VSS` |
+| `mt_dac` | `cells/mt_dac.spice` | `code3 code2 code1 code0 vbn vbp VDD VSS` |
 | `mt_core` | `cells/mt_core.spice` | `pw_n cal code3..code0 vbn vbp tap0..tap7 VDD VSS` |
 | `mt_iref` | `cells/mt_iref.spice` | `iref VDD VSS` |
-| `mt_pwc` | `cells/mt_pwc.spice` | `in mute vbn vbp pw_n VDD VSS` |
+| `mt_pwc` | `cells/mt_pwc.spice` | `in mute vbp pw_n VDD VSS` |
 | `mt_summer` | `cells/mt_summer.spice` | `tap0..tap7 mute env VDD VSS` |
 | `mt_div2` | `cells/mt_div2.spice` | `in en out VDD VSS` |
 | `mautap` | `cells/mautap.spice` | `in mute cal code3..code0 env ring_div VDD VSS` |
 | `mt_cal` | `rtl/mt_cal.sv` | `clk rst_n ring_div` in, `code[3:0] cal mute done` out |
 
 The reference current enters the DAC's diode node, so `mt_dac` and `mt_core`
-take it on `vbn` and have no separate `iref` port.
+take it on `vbn` and have no separate `iref` port. The stages are starved on
+the PMOS side only, so `vbp` is the only bias that they take.
 
 ## Running it
 
 The project needs the `signoff` command, which is installed on the design
 machines and is the project's sign-off. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. It also needs ngspice, Icarus Verilog,
-Yosys and the SKY130 PDK under `$PDK_ROOT`, as the machine image provides
-them. On a fresh machine, from the project root:
+Yosys, Magic, the SKY130 PDK under `$PDK_ROOT`, and a Python with KLayout's
+module in `$PYTHON_EXE`, as the machine image provides them. On a fresh
+machine, from the project root:
 
 ```
 python3 -m pip install -r requirements.txt
@@ -129,7 +139,8 @@ configuration in `signoff/` and prints `signoff/pending`. CI runs
 | `make logic` | builds `mt_cal` for the testbenches and for ngspice's d_cosim into `build/logic` |
 | `make sim` | runs the `top` bench at the typical corner and prints its figures |
 | `make test` | runs pytest on the measurement code |
-| `make layout` | not built yet, fails |
+| `make layout` | draws `mt_core` with `layout/mt_core.tcl` into `build/layout/mt_core.gds` and redraws `doc/mt_core_layout.png` |
+| `make crossed` | runs `dline` and `ripple` at four crossings of the corners (`signoff/crossed/`), outside CI |
 | `make model` | not built yet, fails |
 
 While designing, one bench runs at one corner with
