@@ -414,3 +414,27 @@ The rise and fall at code 8 differ by 5 % with ff devices and high
 passives, against the 3 % that the plan allows a unit delay. Its cause was
 not studied, and the trimmed delay at that crossing is judged by no bench,
 because ``top`` runs only at the locked corners.
+
+Pulse width at ff
+-----------------
+
+After the search ``top`` gives a chip pulse of 1929 ps at tt (code 9) but
+1824 ps at ff (code 6), against 1840 ps at least. Without ripple and at
+code 8, ``dline`` gives 7.80, 8.00 and 7.64 unit delays at tt, ss and ff. The
+chain of ``mt_pwc`` ends after seven cells and a half cell, and the latch
+and the mux's fast edge add a delay that does not scale with the trim and is
+shortest at ff. More load on the width cells, or a full eighth cell with a
+faster reset path, would lengthen the pulse at every corner, with room at ss
+(8.00 unit delays there). Neither was run through ``top``, because one
+``top`` run takes about an hour a corner. The row stays open.
+
+Run time of the top bench
+-------------------------
+
+With the extracted core, the larger DAC and the wider stages, ``top`` took
+44 minutes at tt alone (schematic with estimated wiring) and about an hour a
+corner with its three corners running side by side. The ss run passed a
+one-hour limit once and the bench's limit is now 90 minutes. The KLU solver
+saved 6 % on a 300 ns piece of the run, which was not taken. The plan's
+30 minutes is not met, and CI takes longer than the 45 minutes planned on
+8 cores.

@@ -28,12 +28,9 @@ listed in ``signoff/pending``.
      - Both inverters of ``mt_dcell`` are starved on both sides, and the
        reference exponent is chosen (0.73 to 0.86 at the three corners).
      - ``ripple`` at tt, ss and ff; ``dline`` static slope at VDD +-50 mV
-     - Open. Span 101, 307 and 34 ps pp at tt, ss and ff, at the codes
-       nearest 250 ps (8, 13 and 8). At ss the reference, the DAC and
-       mirror and the stages give -92, -80 and -133 ps on the rising edge.
-       Static slope at code 8 is -0.69 and -0.39 (rise, fall) at tt, -1.67
-       and -1.20 at ss, +0.26 and +0.41 at ff. The starved stack runs out of
-       headroom at ss (design notes, "Supply slope depends on the corner").
+     - Met. Span 10.5, 40.0 and 24.2 ps pp at tt, ss and ff at the codes
+       nearest 250 ps (9, 12 and 5), extracted core. The stages are now
+       starved on the PMOS side only (rows R1 to R3).
    * - 2
      - A restoring stage balanced at tt splits rise and fall by 3 to 5 % each
        way at ss, which the ring cannot trim.
@@ -41,9 +38,11 @@ listed in ``signoff/pending``.
      - Every edge of ``mt_dcell`` has one NMOS-starved and one PMOS-starved
        transition.
      - ``dline`` per edge; ``top`` ``unit_delay_ps`` per edge at every corner
-     - Rise and fall at code 8 are 257 and 254 ps at tt and 242 and 240 ps at
-       ff, but 347 and 320 ps at ss. After the search (``top``) the worst pulses are 265 and 260 ps
-       at tt and 265 ps at ff, but 281 and 215 ps at ss. Open at ss.
+     - Rise and fall at code 8 are 257 and 263 ps at tt, 309 and 310 ps at
+       ss, and 216 and 226 ps at ff (``dline``, extracted). After the search
+       (``top``) the worst pulses lie between 243.6 and 249.2 ps at tt and
+       between 235.8 and 247.8 ps at ff. The ss run of ``top`` is judged in
+       CI.
    * - 3
      - An unstarved calibration mux is outside the trim and pulls the trimmed
        delay to 236 ps at ss.
@@ -51,8 +50,8 @@ listed in ``signoff/pending``.
      - ``mt_mux`` is a starved tri-state inverter with the devices of
        ``mt_dcell``, so its delay is a fixed fraction m of the unit delay.
      - ``dline`` ring run at tt, ss and ff; ``top`` at ss and ff
-     - m is 1.23, 1.15 and 1.20 at tt, ss and ff. The target count of
-       ``mt_cal`` (64) assumes m = 1.24.
+     - m is 1.14, 1.04 and 1.20 at tt, ss and ff on the extracted line.
+       The target count of ``mt_cal`` (65) assumes m = 1.14.
    * - 4
      - A linear current DAC gives unequal steps, a code 8 far from 250 ps and
        no spare code at ss.
@@ -60,9 +59,10 @@ listed in ``signoff/pending``.
      - Binary diode units switched on the DAC's input side, bits inverted,
        so the delay is linear in the code.
      - ``dline`` at tt (code range, mid-code error); ``dline`` at ss and ff
-     - Met at tt. Code range 39 to 58 % at both ends and edges, steps 16.0 and
-       16.7 ps, mid-code error +1.4 and +2.8 %. Code 8 is 28 to 39 % slow at
-       ss, so ss trims near code 13; ff is 3 to 4 % fast at code 8.
+     - Met at tt. Code range 32.1 to 50.0 % at both ends and edges, steps
+       13.0 and 13.7 ps, mid-code error +2.8 and +5.4 %. The DAC's units are
+       now cascoded and switched by their cascode gates (row R2). ss trims
+       at code 12 and ff at code 5.
    * - 5
      - The trim budget left out the ripple and understated the count step,
        leaving 226.5 ps at tt.
@@ -70,8 +70,8 @@ listed in ``signoff/pending``.
      - Ripple added to the budget. ``unit_delay_ps`` is the worst of all
        pulses after the search, on each edge, over at least one ripple period.
      - ``top`` at every corner
-     - Met at tt (260 to 265 ps, code 8) and ff (265 ps, code 7). Open at
-       ss, where the worst pulses are 281 and 215 ps at code 13.
+     - Met at tt (243.6 to 249.2 ps, code 9) and ff (235.8 to 247.8 ps,
+       code 6). The ss run of ``top`` is judged in CI.
    * - 6
      - A handshake after each window costs 2.42 us, and a count read one cycle
        after the window is still moving.
@@ -79,8 +79,8 @@ listed in ``signoff/pending``.
      - The count is compared two reference cycles after the window with no
        handshake, and the next bit is set in the same cycle.
      - ``logic`` (random phase, ring_div periods from 3.7 to 14 ns); ``top``
-     - ``logic`` has 0 failures. ``top`` holds the final code 2.23 us after reset
-       release at tt and 1.68 us at ss and ff.
+     - ``logic`` has 0 failures. ``top`` holds the final code 1.68 us after
+       reset release at tt and 2.23 us at ff.
    * - 7
      - Codes 0 and 15 are never the answer on transistors.
      - Medium
@@ -95,8 +95,8 @@ listed in ``signoff/pending``.
      - Shared devices are sized for about 1 to 2 % each. The bench also
        prints the spread of adjacent-tap differences, ungated.
      - ``mismatch`` at tt
-     - Met. sigma/mean 4.1 % (rise) and 3.3 % (fall) over 30 draws in
-       ``signoff run``. The rising edge is above the 3.5 % budget.
+     - Met. sigma/mean 2.7 % (rise) and 2.2 % (fall) over 30 draws
+       (``signoff sim --samples 30``, extracted core).
    * - 9
      - The logic's power is missing from the power figure.
      - Low
@@ -109,8 +109,10 @@ listed in ``signoff/pending``.
      - Low
      - No planted fault aims at a row of ``top``.
      - CI wall time
-     - The faults aim at ``dline`` and ``logic``. ``top`` takes 27 to 30
-       minutes at tt on one thread, over the plan's 15 minutes at ss.
+     - The faults aim at ``dline`` (a reference resistor at half length),
+       ``logic`` and the layout's LVS. ``top`` takes about 45 minutes at tt
+       alone on one thread and about an hour a corner with its corners side
+       by side, over the plan.
    * - 11
      - ``env`` is biased only through a resistive divider, so its average sits
        at mid-rail and the rest level before each pulse falls by about
@@ -120,7 +122,7 @@ listed in ``signoff/pending``.
        ``env`` to a decoupled mid-rail divider while every tap is low and opens
        before the first unit moves, so no charge leaves ``env`` during a pulse.
      - ``top`` row ``envelope_rest`` (at most 30 mV)
-     - Met. 11.7, 17.0 and 11.9 mV at tt, ss and ff.
+     - Met at tt and ff, 11.7 and 11.9 mV. The ss run is judged in CI.
    * - 12
      - No figure checks the 2.0 ns chip pulse. A 1.6 ns pulse gives seven steps
        and a better sidelobe, so every row passes.
@@ -131,8 +133,8 @@ listed in ``signoff/pending``.
        ``envelope_steps`` (exactly 8)
      - The first ``top`` run at tt found this fault in the design itself:
        1.68 ns and seven steps, because the width cells lacked the divider
-       load. Now 2148, 2240 and 2149 ps at tt, ss and ff, with
-       eight steps at every corner. The width is open at ss.
+       load. Now 1929 ps at tt and 1824 ps at ff, with eight steps. The
+       width is open at ff (row R16).
    * - R1
      - A fully starved stage's delay does not go as VDD^(1-k), so the
        reference's exponent made most of the first circuit's span at tt.
@@ -258,7 +260,8 @@ listed in ``signoff/pending``.
      - ``mt_pwc`` drives an enabled copy of ``mt_mux`` with ``tap0``'s load
        before its width cells.
      - ``top`` rows ``chip_pulse_width`` and ``envelope_steps``
-     - See row 12.
+     - Eight steps at tt and ff. Width 1929 ps at tt, 1824 ps at ff (open,
+       see row 12).
    * - R17
      - Starve devices and diode of different flavours double the ss step.
      - High

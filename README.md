@@ -42,38 +42,42 @@ wire loads.
 
 ## Results
 
-All figures are from schematic simulations with junction areas and estimated
-wire loads (no layout is extracted yet), through `signoff sim` on the bench
-named. `top` runs the whole IP from reset with the calibration logic in
-ngspice's d_cosim and 100 mV pp, 20 MHz ripple on the supply. Corners are tt
-(1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff
-(1.98 V, 85 C, low).
+`mt_core` is simulated from its extracted layout (capacitance only) and the
+other blocks from their schematics, with junction areas and estimated wire
+loads, through `signoff sim` on the bench named. `top` runs the whole IP from
+reset with the calibration logic in ngspice's d_cosim and 100 mV pp, 20 MHz
+ripple on the supply. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C,
+resistors and capacitors high) and ff (1.98 V, 85 C, low). The `top` run at
+ss passed the one-hour limit of that run while two other corners ran beside
+it, so its figures come from the CI run.
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| First envelope sidelobe | at most -24 dBc | -25.7 | -25.7 | -25.9 | `top` | met |
-| Unit delay after the search, worst pulse, rise / fall | 230 to 270 ps | 265 / 260 | 281 / 215 | 265 / 265 | `top` | missed at ss |
-| Code found by the search | | 8 | 13 | 7 | `top` | |
-| Search holds its final code, from reset release | at most 2.4 us | 2.23 | 1.68 | 1.68 | `top` | met |
-| Chip pulse width at tap0, worst pulse | 1840 to 2160 ps | 2148 | 2240 | 2149 | `top` | missed at ss |
-| Steps on the rising envelope | 8 | 8 | 8 | 8 | `top` | met |
-| Envelope rest level from mid-rail | at most 30 mV | 11.7 | 17.0 | 11.9 | `top` | met |
-| Average power, 124.8 MHz PRF, ring open | at most 1.2 mW | 0.673 | | | `top` | met |
-| DAC code range about 250 ps, each end and edge | at least 30 % | 39.0 to 57.8 | | | `dline` | met |
-| Unit delay error at code 8, rise / fall | printed | +2.8 / +1.4 % | +38.8 / +28.1 % | -3.3 / -3.9 % | `dline` | |
-| Static supply slope at code 8, rise / fall | | -0.69 / -0.39 | -1.67 / -1.20 | +0.26 / +0.41 | `dline` | |
-| Code nearest 250 ps without ripple, codes spare | | 8, 7 | 13, 2 | 8, 7 | `dline`, `ripple` | |
-| Tap span under ripple at that code, worse edge | at most 50 ps pp | 101 | 307 | 34 | `ripple` | missed at tt and ss |
-| Tap delay mismatch, sigma / mean over 30 draws, rise / fall | at most 5 % | 4.1 / 3.3 % | | | `mismatch` | met |
+| First envelope sidelobe | at most -24 dBc | -25.5 | | -25.5 | `top` | met at tt and ff |
+| Unit delay after the search, worst pulse | 230 to 270 ps | 243.6 to 249.2 | | 235.8 to 247.8 | `top` | met at tt and ff |
+| Code found by the search | | 9 | | 6 | `top` | |
+| Search holds its final code, from reset release | at most 2.4 us | 1.68 | | 2.23 | `top` | met at tt and ff |
+| Chip pulse width at tap0, worst pulse | 1840 to 2160 ps | 1929 | | 1824 | `top` | missed at ff |
+| Steps on the rising envelope | 8 | 8 | | 8 | `top` | met at tt and ff |
+| Envelope rest level from mid-rail | at most 30 mV | 11.7 | | 11.9 | `top` | met at tt and ff |
+| Average power, 124.8 MHz PRF, ring open | at most 1.2 mW | 1.035 | | | `top` | met |
+| DAC code range about 250 ps, each end and edge | at least 30 % | 32.1 to 50.0 | | | `dline` | met |
+| Unit delay error at code 8, rise / fall | printed | +2.8 / +5.4 % | +23.6 / +23.9 % | -13.6 / -9.7 % | `dline` | |
+| Code step, rise | | 13.0 ps | 16.0 ps | 10.6 ps | `dline` | |
+| Code nearest 250 ps without ripple, codes spare | at least 2 spare | 9, 6 | 12, 3 | 5, 5 | `dline` | met |
+| Tap span under ripple at that code, worse edge | at most 50 ps pp | 10.5 | 40.0 | 24.2 | `ripple` | met |
+| Tap delay mismatch, sigma / mean over 30 draws, rise / fall | at most 5 % | 2.7 / 2.2 % | | | `mismatch` | met |
 | Calibration logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` | met |
+| `mt_core` DRC errors, LVS | 0, match | 0, match | | | `signoff/mt_core.toml` | met |
 | Sidelobe at the 95th percentile of 1000 draws | at most -24 dBc | | | | `model` | not built |
 | Model span against transistors | at most 5 % | | | | `model` | not built |
 | Logic flow: violations, setup and hold slack | 0, at least 0 | | | | `flow` | not built |
 
-The ripple row is specified on the extracted layout; until `mt_core` is drawn
-it is simulated on the schematic. The mid-code error and the supply slope are
-printed beside the rows and gate nothing. The supply slope at ss is the main
-open design problem (Design notes, "Supply slope depends on the corner").
+The mid-code error, the step and the static supply slope are printed beside
+the rows and gate nothing. The average power at tt is above the plan's budget of
+1.0 mW and under the row's 1.2 mW. Its split over the blocks was not
+measured. Four crossings of the corners were run by `make crossed` and are
+recorded in the design notes ("Crossed corners"); no row missed there.
 
 `dline` and `ripple` each find the code nearest 250 ps in their own runs
 without ripple, by a binary search on the bits and a check of the next code.
@@ -81,13 +85,13 @@ without ripple, by a binary search on the bits and a check of the next code.
 on a clean supply and then also with the starve gate held to the supply by a
 capacitor. The differences split the span's response into three signed
 terms. Each term is given below as the fitted span change for 100 mV pp and
-as d ln span / d ln VDD at 20 MHz, rise / fall.
+as d ln span / d ln VDD at 20 MHz, rise / fall (extracted core).
 
-| Term | tt, code 8 | ss, code 13 | ff, code 8 |
+| Term | tt, code 9 | ss, code 12 | ff, code 5 |
 |---|---|---|---|
-| Reference | -90 / -91 ps, -0.90 / -0.92 | -92 / -94 ps, -0.83 / -0.95 | -79 / -82 ps, -0.93 / -0.97 |
-| DAC and mirror | -13 / -2 ps, -0.12 / -0.02 | -80 / -21 ps, -0.73 / -0.21 | -15 / -4 ps, -0.13 / -0.05 |
-| Stages | +8 / +23 ps, +0.08 / +0.24 | -133 / -102 ps, -1.19 / -1.03 | +105 / +103 ps, +1.19 / +1.21 |
+| Reference | -0.2 / -0.0 ps, -0.002 / -0.001 | +0.0 / +0.0 ps, +0.000 / -0.000 | -0.3 / +1.0 ps, -0.003 / +0.011 |
+| DAC and mirror | -4.9 / -5.1 ps, -0.05 / -0.05 | -12.1 / -12.8 ps, -0.14 / -0.15 | -5.0 / -5.0 ps, -0.05 / -0.05 |
+| Stages | +3.1 / -1.2 ps, +0.03 / -0.01 | -21.8 / -25.2 ps, -0.18 / -0.21 | +24.1 / +21.4 ps, +0.27 / +0.23 |
 
 The full list of open items is `signoff/pending`, which CI prints.
 
@@ -124,14 +128,19 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` is the test command. It takes about 32 minutes on 8 cores, most
-of it the `top` bench, which takes 27 to 30 minutes at tt on one thread.
-The three corners of `top` run in parallel, so a machine with 2 cores needs
-about three times as long.
+`make check` is the test command. The `top` bench takes about 45 minutes at
+tt on one thread when it runs alone, and about an hour a corner when its
+three corners run side by side with the other benches, which sets the time
+of `make check` on 8 cores. A machine with
+2 cores needs far longer, because the three corners of `top` no longer run
+at once.
 
 `make check` runs the pytest suite of the
-measurement code, builds the logic, runs `signoff run` on every
-configuration in `signoff/` and prints `signoff/pending`. CI runs
+measurement code, builds the logic and the layout, runs `signoff run` on
+every configuration in `signoff/` side by side and prints `signoff/pending`.
+`signoff/mautap.toml` (kind models) holds every row of the specification.
+`signoff/mt_core.toml` (kind analog) holds the drawn core alone, with DRC,
+LVS, its extraction and the ripple row on the extracted netlist. CI runs
 `bash .ci/run`, which installs the Python packages and then calls it.
 
 | Target | What it does |
