@@ -43,25 +43,16 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via1_at {x y} {
-    box values [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
-    sky130::via1_draw
+# a contact or via of half-width half centred on (x, y), drawn by the kit's helper
+proc cut_at {helper half x y} {
+    box values [expr {$x - $half}]um [expr {$y - $half}]um [expr {$x + $half}]um [expr {$y + $half}]um
+    sky130::$helper
 }
 
-proc via3_at {x y} {
-    box values [expr {$x - 0.16}]um [expr {$y - 0.16}]um [expr {$x + 0.16}]um [expr {$y + 0.16}]um
-    sky130::via3_draw
-}
-
-proc via2_at {x y} {
-    box values [expr {$x - 0.14}]um [expr {$y - 0.14}]um [expr {$x + 0.14}]um [expr {$y + 0.14}]um
-    sky130::via2_draw
-}
-
-proc mcon_at {x y} {
-    box values [expr {$x - 0.085}]um [expr {$y - 0.085}]um [expr {$x + 0.085}]um [expr {$y + 0.085}]um
-    sky130::mcon_draw
-}
+proc via1_at {x y} { cut_at via1_draw 0.13 $x $y }
+proc via2_at {x y} { cut_at via2_draw 0.14 $x $y }
+proc via3_at {x y} { cut_at via3_draw 0.16 $x $y }
+proc mcon_at {x y} { cut_at mcon_draw 0.085 $x $y }
 
 proc via_stack {x y} {
     mcon_at $x $y
