@@ -428,6 +428,26 @@ faster reset path, would lengthen the pulse at every corner, with room at ss
 (8.00 unit delays there). Neither was run through ``top``, because one
 ``top`` run takes about an hour a corner. The row stays open.
 
+.. list-table:: Attempts at the chip pulse width row (1840 to 2160 ps)
+   :header-rows: 1
+
+   * - Attempt
+     - Pulse-width controller
+     - Result
+   * - 1
+     - eight cells starved on both sides, reset through an inverter (first
+       circuit)
+     - 2148, 2240 and 2149 ps at tt, ss and ff (``top``, schematic)
+   * - 2
+     - copy of ``dmux``, seven cells and a half cell, latch with an output
+       inverter
+     - 7 unit delays plus 317 ps at code 8 (``dline``, tt), about 2067 ps at
+       250 ps, with more unscaled delay at ss
+   * - 3
+     - as 2, with ``pw_n`` taken from the latch's own node and 6 fF on each
+       width cell
+     - 1929 ps at tt and 1824 ps at ff (``top``, extracted core)
+
 Run time of the top bench
 -------------------------
 
