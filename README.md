@@ -73,11 +73,12 @@ it, so its figures come from the CI run.
 | Model span against transistors | at most 5 % | | | | `model` | not built |
 | Logic flow: violations, setup and hold slack | 0, at least 0 | | | | `flow` | not built |
 
-The mid-code error, the step and the static supply slope are printed beside
-the rows and gate nothing. The average power at tt is above the plan's budget of
-1.0 mW and under the row's 1.2 mW. Its split over the blocks was not
-measured. Four crossings of the corners were run by `make crossed` and are
-recorded in the design notes ("Crossed corners"); no row missed there.
+The mid-code error and the step are printed beside the rows and gate
+nothing. The average power at tt is above the plan's budget of 1.0 mW and
+under the row's 1.2 mW. Its split over the blocks was not measured. Four
+crossings of the corners were run through `dline` and `ripple` by
+`make crossed`, and their rows held at every crossing (design notes,
+"Crossed corners"). `top` was not run at the crossings.
 
 `dline` and `ripple` each find the code nearest 250 ps in their own runs
 without ripple, by a binary search on the bits and a check of the next code.
