@@ -373,7 +373,8 @@ Crossed corners
 locked corners, outside CI: ss devices at 1.98 V and -40 C (slow and cold at
 high supply), ff devices at 1.62 V and 85 C (fast and hot at low supply), and
 the passives against the devices (ss with low resistors and capacitors, ff
-with high ones). Every block worked at every crossing, and no row missed.
+with high ones). Every block worked at every crossing, and no row of these
+two benches missed. ``top`` was not run at the crossings.
 Figures are from the extracted core.
 
 .. list-table::
