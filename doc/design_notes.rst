@@ -455,7 +455,7 @@ Run time of the top bench
 With the extracted core, the larger DAC and the wider stages, ``top`` took
 44 minutes at tt alone (schematic with estimated wiring) and about an hour a
 corner with its three corners running side by side. The ss run passed a
-one-hour limit once and the bench's limit is now 90 minutes. The KLU solver
+one-hour limit once and the bench's limit is now 100 minutes. The KLU solver
 saved 6 % on a 300 ns piece of the run, which was not taken. The plan's
 30 minutes is not met, and CI takes longer than the 45 minutes planned on
 8 cores.
