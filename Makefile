@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MT_CAL_TARGET ?=
 
-.PHONY: all logic sim layout model test signoff check crossed clean
+.PHONY: all logic sim layout model test signoff check crossed search-ends curves plots clean
 
 all: logic
 
@@ -50,6 +50,21 @@ crossed: logic layout
 	@set -e; for corner in $(CROSSED); do for bench in dline ripple; do \
 	  $(SIGNOFF) sim signoff/crossed/mautap_crossed.toml $$bench --corner $$corner --out build/crossed/$$bench-$$corner; \
 	done; done
+
+# top at every corner with the answer forced to each end of the code range,
+# run by hand and recorded in doc/search_ends.rst
+search-ends: logic layout
+	$(PYTHON) benches/search_ends.py
+
+# the datasheet's delay curve, outside CI
+curves: logic layout
+	@set -e; for corner in tt ss ff; do \
+	  $(SIGNOFF) sim signoff/curves/mautap_curves.toml sweep --corner $$corner --out build/curves/sweep-$$corner; \
+	done
+
+# the datasheet's plots, from the curves and the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/mautap build/curves/sweep-tt build/curves/sweep-ss build/curves/sweep-ff
 
 clean:
 	rm -rf build
