@@ -82,10 +82,11 @@ module mt_cal #(
           if (tick == 6'(WINDOW - 1))
             window <= 1'b0;
 
-          // ring_count is read here without a synchroniser. It settles two
-          // ring_div periods after the window closes, inside the two idle
-          // cycles for any period under 16 ns, so the path is a false path.
-          if (tick == 6'(WINDOW + 1)) begin
+          // ring_count is read here without a synchroniser, three cycles
+          // (48.1 ns) after the window closes. The counter stops two ring_div
+          // periods after the window reaches its synchroniser, so a 16 ns
+          // period leaves 12.4 ns for the crossing, which the flow bounds.
+          if (tick == 6'(WINDOW + 2)) begin
             tick <= '0;
             if (ring_count > TARGET)
               code[step] <= 1'b0;

@@ -6,11 +6,16 @@ module mt_cal_tb;
 
   localparam real CLOCK_PERIOD = 16.026;
   localparam int  WINDOW = 32;
-  localparam int  STEP_CYCLES = WINDOW + 2;
-  localparam int  BUDGET = 139;
+  localparam int  STEP_CYCLES = WINDOW + 3;
+  localparam int  BUDGET = 143;
   localparam int  CYCLE_LIMIT = 200;
   localparam int  HOLD_CYCLES = 20;
   localparam int  REPEATS = 3;
+
+  // The count must stand still for this long before each compare. It is the
+  // sum of the flow's bounds on the window crossing (3.7 ns) and on the count
+  // bus (10 ns), which the zero-delay simulation does not see.
+  localparam real COUNT_MARGIN = 13.7;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -91,8 +96,30 @@ module mt_cal_tb;
   real change_time;
   real done_time;
 
-  always @(code, cal)
+  // counter stopped before each compare and until the next window
+  real  last_increment = -1.0;
+  bit   compared = 0;
+  logic previous_calibrating = 1'b0;
+
+  always @(code, cal) begin
     change_time = $realtime;
+    if (previous_calibrating === 1'b1) begin
+      if (change_time - last_increment < COUNT_MARGIN)
+        fail($sformatf("ring count moved %0.3f ns before the compare",
+                       change_time - last_increment));
+      compared = 1;
+    end
+    previous_calibrating = cal;
+  end
+
+  always @(dut.ring_count)
+    if (dut.ring_count === 8'd1)
+      compared = 0;
+    else if (dut.ring_count !== 8'd0) begin
+      last_increment = $realtime;
+      if (compared)
+        fail("ring count moved after the compare");
+    end
 
   always @(posedge done)
     done_time = $realtime;
@@ -279,11 +306,11 @@ module mt_cal_tb;
                (done_rise - last_decision) / CLOCK_PERIOD);
   endtask
 
-  // cases as (P0, step) in ns, every visited period between 3.7 and 14 ns
+  // cases as (P0, step) in ns, every visited period between 3.7 and 16 ns
   real zeros[$] = '{6.7, 14.0, 6.9, 14.0, 16.3, 7.7012, 8.3762, 8.9762,
-                    9.5762, 9.8762, 11.0762, 11.6762, 9.7262, 10.0};
+                    9.5762, 9.8762, 11.0762, 11.6762, 9.7262, 10.0, 18.4, 16.4};
   real steps[$] = '{0.2, 0.4, 0.4, 0.686667, 0.3, 0.25, 0.3, 0.3,
-                    0.3, 0.3, 0.3, 0.3, 0.3, 0.45};
+                    0.3, 0.3, 0.3, 0.3, 0.3, 0.45, 0.3, 0.05};
 
   initial begin
     if ($test$plusargs("verbose"))
@@ -297,7 +324,7 @@ module mt_cal_tb;
     if (!answers[0] || !answers[15] || $countones(answers) < 6)
       fail($sformatf("cases reached codes %b only", answers));
     if (shortest_period < 3.7 - 1.0e-6 || shortest_period > 3.75 ||
-        longest_period > 14.0 || longest_period < 13.5)
+        longest_period > 16.0 + 1.0e-6 || longest_period < 15.9)
       fail($sformatf("visited ring_div periods %0.3f to %0.3f ns", shortest_period,
                      longest_period));
 
