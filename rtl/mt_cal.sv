@@ -27,7 +27,6 @@ module mt_cal #(
     FINISHED
   } state_t;
 
-  logic       gate_enable;
   logic       gated_clk;
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -42,11 +41,23 @@ module mt_cal #(
   // clock gate
   // Every flop of the clk domain, the synchroniser included, stops after
   // done. rst_n still clears done at once, which reopens the gate.
+  // Synthesis gets the kit's gating cell so that the flow times it as a
+  // clock gate. Icarus runs the same latch and AND.
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .CLK  (clk),
+    .GATE (!done),
+    .GCLK (gated_clk)
+  );
+`else
+  logic gate_enable;
+
   always_latch
     if (!clk)
       gate_enable <= !done;
 
   assign gated_clk = clk & gate_enable;
+`endif
 
   // reset synchroniser
   always_ff @(posedge gated_clk or negedge rst_n)
