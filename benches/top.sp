@@ -27,7 +27,7 @@ xcal clk rst_n ring_div code3 code2 code1 code0 cal mute done vdd 0 mt_cal_cosim
 
 .save v(rst_n) v(code3) v(code2) v(code1) v(code0) v(cal) v(mute) v(done) v(env) v(vdd) i(vdd)
 + v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7)
-.tran 5p 2.45u 0 25p
+.tran 5p 2.52u 0 25p
 
 .control
 set wr_singlescale
