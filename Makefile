@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MT_CAL_TARGET ?=
 
-.PHONY: all logic sim layout model test signoff check crossed clean
+.PHONY: all logic sim layout model flow test signoff check crossed clean
 
 all: logic
 
@@ -24,6 +24,9 @@ layout:
 model:
 	@echo "make model: the model is not built yet (listed in signoff/pending)" >&2
 	@exit 1
+
+flow:
+	flow/run.sh
 
 test:
 	$(PYTHON) -m pytest -q tests
