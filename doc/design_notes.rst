@@ -459,3 +459,128 @@ one-hour limit once and the bench's limit is now 100 minutes. The KLU solver
 saved 6 % on a 300 ns piece of the run, which was not taken. The plan's
 30 minutes is not met, and CI takes longer than the 45 minutes planned on
 8 cores.
+
+Count read at long ring periods
+-------------------------------
+
+``mt_cal`` compared the count two reference cycles (32.05 ns) after the
+window closed. The counter stops two ``ring_div`` periods after the window
+reaches its synchroniser, so at a 16 ns period it stopped 52 ps before the
+compare in a zero-delay simulation, which left no time for the window and
+count crossings. The logic testbench now visits periods up to 16 ns and
+checks that the count has stood still for 13.7 ns before each compare (the
+sum of the flow's bounds on the two crossings) and does not move after it.
+With the compare two cycles after the window it failed 25 such checks, all
+in cases that visit 13.9 to 16 ns.
+
+The compare is now three cycles after the window, so a step takes 35
+cycles, the final code is held 143 cycles (2.29 us) after reset release and
+``done`` follows two cycles later. The testbench passes with periods of 3.7
+to 16.0 ns, and the count stood still at least 17.3 ns before every compare.
+``done`` now rises about 2.37 us into ``top``, so the bench runs to 2.52
+us instead of 2.45 us to keep 15 pulse periods after it. ``top`` has not
+been run since, and the search times in the README were measured before
+this change and are 64 ns short.
+
+Calibration logic flow
+----------------------
+
+``flow/run.sh`` takes ``rtl/mt_cal.sv`` through the stock
+OpenROAD-flow-scripts of ``$FLOW_HOME`` on sky130hd, from synthesis to the
+final report, and then times the routed block itself. Synthesis reads the
+SystemVerilog through slang with ``SYNTHESIS`` defined, so the clock gate is
+the kit's ``sky130_fd_sc_hd__dlclkp_1`` and is timed by its own gating
+checks, while Icarus keeps the latch and AND. The block has about 130 cells
+with 32 flops and is placed in a 70 x 70 um die. The flow repairs the
+design at the slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``) Liberty
+corners at once, with setup and hold margins of 0.2 and 0.1 ns.
+
+The script then loads ``6_final.odb`` with ``6_final.spef`` into OpenROAD
+twice, each time with only one of the two Liberty files, derates early
+delays by 0.95 and late delays by 1.05, and takes the worst setup and hold
+slack over both. Routed violations are the detailed router's DRC count
+plus the nets that its last antenna check flags. The output goes to
+``$SIGNOFF_DIR`` under signoff and to ``build/flow`` with ``make flow``.
+
+.. list-table:: Constraints (``flow/constraint.sdc``)
+   :header-rows: 1
+
+   * - Path or clock
+     - Constraint
+     - Reason
+   * - ``clk``
+     - 16.026 ns
+     - 62.4 MHz reference
+   * - ``ring_div``
+     - 3.7 ns
+     - fastest ring at ff and code 15, with margin
+   * - Both clocks
+     - 0.1 ns uncertainty
+     -
+   * - ``clk`` to ``ring_div`` (``window``, ``reset_n``)
+     - max delay 3.7 ns
+     - one ``ring_div`` period
+   * - ``ring_div`` to ``clk`` (``ring_count``)
+     - max delay 10 ns
+     - the compare 48.1 ns after the window leaves 12.4 ns after two 16 ns
+       periods and the window's 3.7 ns
+   * - ``rst_n``
+     - max delay 5 ns
+     - asynchronous, into the reset synchroniser
+   * - Hold between the clocks and from ``rst_n``
+     - false path
+     - asynchronous
+   * - Outputs
+     - 3.2 ns output delay, 10 fF
+     - 20 % of the reference cycle
+
+The SDC has no clock group. OpenSTA drops a ``set_max_delay`` between
+clocks of an asynchronous group (``report_checks`` then finds no path), so
+the crossings are bounded by the max delays alone.
+
+The figures below come from ``signoff sim signoff/mautap.toml flow``, with
+OpenROAD 26Q2 and Yosys 0.69. The bench took 3 minutes on 2 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+     - Printed
+     - Row
+   * - Setup slack (ns)
+     - 0.939
+     - 2.807
+     - 0.939
+     - at least 0
+   * - Hold slack (ns)
+     - 0.425
+     - 0.082
+     - 0.082
+     - at least 0
+   * - DRC and antenna violations
+     -
+     -
+     - 0
+     - 0
+   * - Power after ``done`` at tt (mW)
+     -
+     -
+     - 0.0017
+     - printed
+
+The worst setup path is the ring counter's increment at the slow corner,
+and the worst hold is the removal check of the synchronised reset at a
+set flop at the fast corner. The power figure is taken at tt with the
+gating cell's arc from ``CLK`` to ``GCLK`` disabled and no activity on
+``GCLK``, no clock on ``ring_div`` (``cal`` has opened the ring) and static
+inputs. It is the gating cell's own power from the running reference, 1.65
+uW, and 0.7 nW of leakage, and it is reported beside ``top.power_mw``.
+
+Two problems were met on the way. With the platform's adder map, the ring
+counter's increment was a ripple of six half adders and missed setup at the
+slow corner by 0.19 ns, so the flow now leaves the increment to ABC. A
+``set_case_analysis`` on the gated clock, on ``ring_div`` or on the gate's
+enable made ``report_power`` crash in this OpenROAD, so the done state is
+set by activities.

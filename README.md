@@ -61,6 +61,7 @@ it, so its figures come from the CI run.
 | Steps on the rising envelope | 8 | 8 | | 8 | `top` | met at tt and ff |
 | Envelope rest level from mid-rail | at most 30 mV | 11.7 | | 11.9 | `top` | met at tt and ff |
 | Average power, 124.8 MHz PRF, ring open | at most 1.2 mW | 1.035 | | | `top` | met |
+| Calibration logic power after `done` | printed | 0.0017 mW | | | `flow` | |
 | DAC code range about 250 ps, each end and edge | at least 30 % | 32.1 to 50.0 | | | `dline` | met |
 | Unit delay error at code 8, rise / fall | printed | +2.8 / +5.4 % | +23.6 / +23.9 % | -13.6 / -9.7 % | `dline` | |
 | Code step, rise | | 13.0 ps | 16.0 ps | 10.6 ps | `dline` | |
@@ -71,11 +72,15 @@ it, so its figures come from the CI run.
 | `mt_core` DRC errors, LVS | 0, match | 0, match | | | `signoff/mt_core.toml` | met |
 | Sidelobe at the 95th percentile of 1000 draws | at most -24 dBc | | | | `model` | not built |
 | Model span against transistors | at most 5 % | | | | `model` | not built |
-| Logic flow: violations, setup and hold slack | 0, at least 0 | | | | `flow` | not built |
+| Logic flow: violations, setup and hold slack, worst of its slow and fast corners | 0, at least 0, at least 0 | 0, 0.939 ns, 0.082 ns | | | `flow` | met |
 
 The mid-code error and the step are printed beside the rows and gate
-nothing. The average power at tt is above the plan's budget of 1.0 mW and
-under the row's 1.2 mW. Its split over the blocks was not measured. Four
+nothing. The search times of `top` were measured before the compare moved
+one reference cycle later, and are 64 ns short (design notes, "Count read
+at long ring periods"). d_cosim draws no current, so the logic's power after
+`done` comes from its flow and is printed beside the average power. The
+average power at tt is above the plan's budget of 1.0 mW and under the
+row's 1.2 mW. Its split over the blocks was not measured. Four
 crossings of the corners were run through `dline` and `ripple` by
 `make crossed`, and their rows held at every crossing (design notes,
 "Crossed corners"). `top` was not run at the crossings.
@@ -120,8 +125,9 @@ the PMOS side only, so `vbp` is the only bias that they take.
 The project needs the `signoff` command, which is installed on the design
 machines and is the project's sign-off. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. It also needs ngspice, Icarus Verilog,
-Yosys, Magic, the SKY130 PDK under `$PDK_ROOT`, and a Python with KLayout's
-module in `$PYTHON_EXE`, as the machine image provides them. On a fresh
+Yosys, Magic, OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 PDK
+under `$PDK_ROOT`, and a Python with KLayout's module in `$PYTHON_EXE`, as
+the machine image provides them. On a fresh
 machine, from the project root:
 
 ```
@@ -150,6 +156,7 @@ LVS, its extraction and the ripple row on the extracted netlist. CI runs
 | `make sim` | runs the `top` bench at the typical corner and prints its figures |
 | `make test` | runs pytest on the measurement code |
 | `make layout` | draws `mt_core` with `layout/mt_core.tcl` into `build/layout/mt_core.gds` and redraws `doc/mt_core_layout.png` |
+| `make flow` | takes `mt_cal` through OpenROAD-flow-scripts into `build/flow`, times it at its slow and fast corners and prints the `flow` bench's figures |
 | `make crossed` | runs `dline` and `ripple` at four crossings of the corners (`signoff/crossed/`), outside CI |
 | `make model` | not built yet, fails |
 
