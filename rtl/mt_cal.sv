@@ -27,7 +27,6 @@ module mt_cal #(
     FINISHED
   } state_t;
 
-  logic       gate_enable;
   logic       gated_clk;
   logic [1:0] reset_sync;
   logic       reset_n;
@@ -42,11 +41,23 @@ module mt_cal #(
   // clock gate
   // Every flop of the clk domain, the synchroniser included, stops after
   // done. rst_n still clears done at once, which reopens the gate.
+  // Synthesis gets the kit's gating cell so that the flow times it as a
+  // clock gate. Icarus runs the same latch and AND.
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .CLK  (clk),
+    .GATE (!done),
+    .GCLK (gated_clk)
+  );
+`else
+  logic gate_enable;
+
   always_latch
     if (!clk)
       gate_enable <= !done;
 
   assign gated_clk = clk & gate_enable;
+`endif
 
   // reset synchroniser
   always_ff @(posedge gated_clk or negedge rst_n)
@@ -82,10 +93,11 @@ module mt_cal #(
           if (tick == 6'(WINDOW - 1))
             window <= 1'b0;
 
-          // ring_count is read here without a synchroniser. It settles two
-          // ring_div periods after the window closes, inside the two idle
-          // cycles for any period under 16 ns, so the path is a false path.
-          if (tick == 6'(WINDOW + 1)) begin
+          // ring_count is read here without a synchroniser, three cycles
+          // (48.1 ns) after the window closes. The counter stops two ring_div
+          // periods after the window reaches its synchroniser, so a 16 ns
+          // period leaves 12.4 ns for the crossing, which the flow bounds.
+          if (tick == 6'(WINDOW + 2)) begin
             tick <= '0;
             if (ring_count > TARGET)
               code[step] <= 1'b0;
