@@ -28,8 +28,8 @@ xcal clk rst_n ring_div code3 code2 code1 code0 cal mute done vdd 0 mt_cal_cosim
 .save v(rst_n) v(code3) v(code2) v(code1) v(code0) v(cal) v(mute) v(done) v(env) v(vdd) i(vdd)
 + v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7)
 * Twice the default relative tolerance, device bypass and a 50 ps step limit
-* halve the run time of this 2.52 us run. The figures at tt moved by less
-* than a picosecond against the default tolerances and a 25 ps limit.
+* shorten this 2.52 us run. The figures at tt moved by at most 1.3 ps against
+* the default tolerances and a 25 ps limit.
 .option reltol=2e-3 bypass=1
 .tran 5p 2.52u 0 50p
 

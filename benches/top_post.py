@@ -15,9 +15,15 @@ SETTLE = 20e-9
 def logic_times(waves):
     level = bench.mid_level(waves)
     release = crossings(waves["time"], waves["rst_n"], level, "rise")
+    if len(release) != 1:
+        raise WaveformError(f"reset released {len(release)} times, not once")
+
+    # The bridges start done at their undefined level, which can cross mid-rail
+    # at time zero, so only edges after reset release count.
     done = crossings(waves["time"], waves["done"], level, "rise")
-    if len(release) != 1 or len(done) != 1:
-        raise WaveformError(f"reset released {len(release)} times and done rose {len(done)} times, not once each")
+    done = done[done > release[0]]
+    if len(done) != 1:
+        raise WaveformError(f"done rose {len(done)} times after reset release, not once")
     bits = np.stack([waves[f"code{bit}"] > level for bit in (3, 2, 1, 0)])
     code = (bits * np.array([[8], [4], [2], [1]])).sum(axis=0)
     changes = np.flatnonzero(np.diff(code)) + 1

@@ -4,10 +4,10 @@
 
 module mt_cal #(
   // ring_div period is 4 (7 + m) tau, and the extracted line measures
-  // m = 1.04 to 1.21 (dline ring, ss to ff). At tau = 242.5 ps, half a 15 ps
-  // ss step under 250 ps, the 512.8 ns window holds
-  // 512.8 / (4 x 8.14 x 0.2425) = 64.9 edges.
-  parameter int TARGET = 65
+  // m = 1.04 to 1.21 (dline ring, ss to ff). At tau = 242.5 ps, half a 16 ps
+  // ss step under 250 ps, with the ss mux, the 512.8 ns window holds
+  // 512.8 / (4 x 8.04 x 0.2425) = 65.8 edges.
+  parameter int TARGET = 66
 ) (
   input  logic       clk,
   input  logic       rst_n,

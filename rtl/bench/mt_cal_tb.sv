@@ -2,7 +2,7 @@
 
 module mt_cal_tb;
 
-  parameter int TARGET = 65;
+  parameter int TARGET = 66;
 
   localparam real CLOCK_PERIOD = 16.026;
   localparam int  WINDOW = 32;
