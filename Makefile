@@ -21,9 +21,9 @@ layout:
 	test -s build/layout/mt_core.gds
 	$(PYTHON_EXE) layout/mt_core_png.py build/layout/mt_core.gds doc/mt_core_layout.png
 
-model:
-	@echo "make model: the model is not built yet (listed in signoff/pending)" >&2
-	@exit 1
+# block simulations at typical, then the model; the figures are printed
+model: layout
+	$(SIGNOFF) sim signoff/mautap.toml model --corner tt --out build/model
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,19 @@
+* trimmed bias for separate cells: the reference and the dac inside the extracted core, the line at rest
+
+* code pins and controls from kit cells
+vcode3 c3 0 {bit3*vdd}
+vcode2 c2 0 {bit2*vdd}
+vcode1 c1 0 {bit1*vdd}
+vcode0 c0 0 {bit0*vdd}
+xb3 c3 0 0 vdd vdd code3 sky130_fd_sc_hd__buf_1
+xb2 c2 0 0 vdd vdd code2 sky130_fd_sc_hd__buf_1
+xb1 c1 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_1
+xb0 c0 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_1
+xbc 0 0 0 vdd vdd cal sky130_fd_sc_hd__buf_1
+xbm 0 0 0 vdd vdd mute sky130_fd_sc_hd__buf_1
+xbp vdd 0 0 vdd vdd pw_n sky130_fd_sc_hd__buf_1
+
+xref vbn vdd 0 mt_iref
+xcore pw_n cal code3 code2 code1 code0 vbn vbp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd 0 mt_core
+xdiv tap7 cal ring_div vdd 0 mt_div2
+cdiv ring_div 0 5f
