@@ -105,7 +105,7 @@ def code_parameters(code):
     return ".param " + " ".join(f"bit{bit}={value}" for bit, value in zip((3, 2, 1, 0), bits))
 
 
-def tap_load(node, cap, summer=True):
+def tap_load(node, cap, summer=True, divider=True):
     """What a tap of the line carries besides the next cell: a summer input, a divider input and its wire."""
     lines = []
     if summer:
@@ -113,12 +113,12 @@ def tap_load(node, cap, summer=True):
             f"xls_{node}n 0 {node} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88",
             f"xls_{node}p vdd {node} vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38",
         ]
-    lines += [
-        f"xld_{node}n 0 {node} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88",
-        f"xld_{node}p vdd {node} vdd vdd sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22",
-        f"cw_{node} {node} 0 {cap:.4e}",
-    ]
-    return lines
+    if divider:
+        lines += [
+            f"xld_{node}n 0 {node} 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88",
+            f"xld_{node}p vdd {node} vdd vdd sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22",
+        ]
+    return lines + [f"cw_{node} {node} 0 {cap:.4e}"]
 
 
 def extracted_core(netlist):
@@ -157,9 +157,9 @@ def drawn_cell(core):
     return "\n".join([".subckt mt_dcell_drawn in out vbp VDD VSS", *devices, *wires, ".ends mt_dcell_drawn"]) + "\n"
 
 
-def tap_wire_cap(core):
-    """Mean wiring capacitance of taps 1 to 6 that no cell's inner node shares, every other end taken as ground."""
-    totals = {f"tap{index}": 0.0 for index in range(1, 7)}
+def tap_wire_cap(core, taps):
+    """Mean wiring capacitance of the given taps that no cell's inner node shares, every other end taken as ground."""
+    totals = {f"tap{index}": 0.0 for index in taps}
     for line in core:
         words = line.split()
         if len(words) != 4 or not words[0].lower().startswith("c"):
@@ -170,7 +170,7 @@ def tap_wire_cap(core):
             if node in totals:
                 totals[node] += float(words[3])
     if min(totals.values()) <= 0:
-        raise BenchError("the extracted mt_core carries no wiring capacitance on its taps")
+        raise BenchError(f"the extracted mt_core carries no wiring capacitance on tap {min(totals, key=totals.get)}")
     return float(np.mean(list(totals.values())))
 
 
@@ -211,14 +211,22 @@ def line_figures(folder):
 
 # cells: chain of separate delay cells and one summer unit
 
-def chain_parts(cap):
+def chain_parts(caps):
     lines = ["* chain, each cell its own instance and mismatch draw"]
-    lines += tap_load("n0", cap)
+    lines += tap_load("n0", caps["middle"])
     for index in range(1, CHAIN + 2):
         lines.append(f"xc{index} n{index - 1} n{index} vbp vdd 0 mt_dcell_drawn")
-        lines += tap_load(f"n{index}", cap, summer=index != SUMMER_NODE)
+        lines += tap_load(f"n{index}", caps["middle"], summer=index != SUMMER_NODE)
+
+    lines.append("* ends of the line: e0 as tap0 behind the mux, e3 as tap7 before the calibration mux and divider")
+    lines += tap_load("e0", caps["first"])
+    for index in range(1, 4):
+        lines.append(f"xe{index} e{index - 1} e{index} vbp vdd 0 mt_dcell_drawn")
+    lines += tap_load("e1", caps["middle"]) + tap_load("e2", caps["middle"])
+    lines += tap_load("e3", caps["last"], divider=False)
+
     nodes = " ".join(f"v(n{index})" for index in range(CHAIN + 1))
-    probes = f"{nodes} v(env) v(xc{SLOPE_CELL}.mid) v(vdd)"
+    probes = f"{nodes} v(e0) v(e1) v(e2) v(e3) v(env) v(xc{SLOPE_CELL}.mid) v(vdd)"
     lines += [
         f".save {probes}",
         ".control",
@@ -248,11 +256,13 @@ def slope_at(time, volts, moment, half_width=5e-12):
 def cell_figures(folder):
     waves = read_wrdata(folder / "model_cells.txt")
     time, level = waves["time"], bench.mid_level(waves)
-    stage_delays = {}
+    stage_delays, end_delays = {}, {}
     for edge in EDGES:
         moments = [single_crossing(time, waves[f"n{index}"], level, edge, f"n{index}") for index in range(CHAIN + 1)]
         stage_delays[edge] = np.diff(moments)
-        if (stage_delays[edge] <= 0).any():
+        ends = [single_crossing(time, waves[f"e{index}"], level, edge, f"e{index}") for index in range(4)]
+        end_delays[edge] = (ends[1] - ends[0], ends[3] - ends[2])
+        if (stage_delays[edge] <= 0).any() or min(end_delays[edge]) <= 0:
             raise WaveformError(f"a chain cell has no positive {edge} delay")
 
     edges = {}
@@ -266,7 +276,7 @@ def cell_figures(folder):
     slope = slope_at(time, mid, moment)
     if slope <= 0:
         raise WaveformError("the starved node's edge has no positive slope")
-    return stage_delays, edges, slope
+    return stage_delays, end_delays, edges, slope
 
 
 # noise at the starved node
@@ -317,10 +327,10 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     supply = float(env["SIGNOFF_VDD"])
     (folder / ".spiceinit").write_text("\n".join(STARTUP) + "\n")
-    (folder / "kit_cells.spice").write_text(kit_cells(env, ["sky130_fd_sc_hd__buf_1"]))
+    (folder / "kit_cells.spice").write_text(kit_cells(env, ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"]))
     core = extracted_core(env["SIGNOFF_NETLIST"])
     (folder / "drawn_cell.spice").write_text(drawn_cell(core))
-    cap = tap_wire_cap(core)
+    caps = {"first": tap_wire_cap(core, [0]), "middle": tap_wire_cap(core, range(1, 7)), "last": tap_wire_cap(core, [7])}
 
     # line at the corner: own trim search, taps, supply sensitivity
     text, line_seconds = simulate(env, "line", [f".include {HERE / 'line.sp'}"], folder)
@@ -329,11 +339,11 @@ def main():
 
     # separate cells and one summer unit at the trimmed bias
     bias = [code_parameters(code), f".include {folder / 'drawn_cell.spice'}", f".include {HERE / 'bias.spice'}"]
-    _, cells_seconds = simulate(env, "cells", bias + [f".include {HERE / 'cells.sp'}", *chain_parts(cap)], folder)
-    stage_delays, edges, slope = cell_figures(folder)
+    _, cells_seconds = simulate(env, "cells", bias + [f".include {HERE / 'cells.sp'}", *chain_parts(caps)], folder)
+    stage_delays, end_delays, edges, slope = cell_figures(folder)
 
     # noise, an estimate from an operating point
-    text, noise_seconds = simulate(env, "noise", bias + [f".include {HERE / 'noise.sp'}", *noise_parts(cap, supply)],
+    text, noise_seconds = simulate(env, "noise", bias + [f".include {HERE / 'noise.sp'}", *noise_parts(caps["middle"], supply)],
                                    folder)
     noise, resistors = noise_figures(text, supply)
     jitter = noise / slope
@@ -355,7 +365,7 @@ def main():
 
     bench.emit("sidelobe_p95_dbc", percentile)
     for edge, line_span in zip(EDGES, inputs.span()):
-        model_span = (model.TAPS - 1) * float(np.mean(stage_delays[edge]))
+        model_span = sum(end_delays[edge]) + (model.TAPS - 3) * float(np.mean(stage_delays[edge]))
         bench.emit("span_agree_pct", abs(model_span - line_span) / line_span * 100)
         bench.emit(f"span_line_{edge}_ps", line_span * 1e12)
         bench.emit(f"span_cells_{edge}_ps", model_span * 1e12)
@@ -373,7 +383,12 @@ def main():
     bench.emit("mismatch_sigma_pct", inputs.mismatch_sigma * 100)
     bench.emit("mismatch_correlation", correlation)
     bench.emit("width_supply_sensitivity", width_sensitivity)
-    bench.emit("tap_wire_ff", cap * 1e15)
+    for place, value in caps.items():
+        bench.emit(f"tap_wire_{place}_ff", value * 1e15)
+    for edge in EDGES:
+        bench.emit(f"stage_first_{edge}_ps", end_delays[edge][0] * 1e12)
+        bench.emit(f"stage_middle_{edge}_ps", np.mean(stage_delays[edge]) * 1e12)
+        bench.emit(f"stage_last_{edge}_ps", end_delays[edge][1] * 1e12)
     bench.emit("noise_starved_node_uv", noise * 1e6)
     for block, value in sorted(resistors.items()):
         bench.emit(f"noise_resistors_{block}_uv", value * 1e6)
