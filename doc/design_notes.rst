@@ -459,3 +459,236 @@ one-hour limit once and the bench's limit is now 100 minutes. The KLU solver
 saved 6 % on a 300 ns piece of the run, which was not taken. The plan's
 30 minutes is not met, and CI takes longer than the 45 minutes planned on
 8 cores.
+
+Model
+=====
+
+The envelope model (``mautap/model.py``) builds one chip pulse of the
+envelope from the edges of the eight taps. Tap k rises at :math:`R_k`, the sum
+of the first k rising stage delays, and falls at :math:`F_k`, the chip pulse
+width W at ``tap0`` plus the sum of the first k falling stage delays. Each tap
+turns one summer unit on and off. A unit's step has the shape that the summer
+gives one unit, :math:`s_r` for a rising tap and :math:`s_f` for a falling
+one, each normalised from 0 to 1 and timed from the tap's mid-level crossing.
+The envelope and its spectrum are
+
+.. math::
+
+   e(t) = \sum_{k=0}^{7} \left[ s_r(t - R_k) - s_f(t - F_k) \right]
+
+   H(f) = \frac{1}{j 2 \pi f} \sum_{k=0}^{7}
+          \left[ E_r(f)\, e^{-j 2 \pi f R_k} - E_f(f)\, e^{-j 2 \pi f F_k} \right]
+
+where :math:`E_r` and :math:`E_f` are the spectra of the steps' derivatives,
+exact for piecewise-linear steps, and H(0) is the envelope's area. The
+spectrum is taken on a 1 MHz grid from 0 to 3/W. The first sidelobe is the
+highest :math:`|H(f)|/|H(0)|` between the first null :math:`f_1` and
+:math:`2 f_1`, found by ``first_sidelobe`` of ``mautap/envelope.py``, the
+same function that judges the transistor envelope in ``top``. Eight equal
+250 ps taps with a 2.0 ns pulse and ideal edges give -26.06 dBc at
+0.717 GHz. Note that a width of exactly eight unit delays is the worst case
+for this sidelobe (2.1 ns gives -26.19 dBc).
+
+The sidelobe row takes the 95th percentile of 1000 draws with a fixed seed.
+Every draw scales each stage delay by :math:`1 + \sigma z`, with z normal and
+the rising and falling delay of one stage correlated by the measured
+:math:`\rho`. A 100 mV pp, 20 MHz ripple of random phase scales each stage
+delay by :math:`1 + S\, v(t)/V_{DD}`, with v taken at that stage's own edge
+and S the span's sensitivity d ln span / d ln VDD on that edge. The chip
+pulse width moves by its own sensitivity in the same way. Jitter adds a
+normal error of the stage's rms jitter to every stage edge, so it adds up
+along the line, and :math:`\sqrt{8}` times that to the width.
+
+Inputs
+------
+
+The ``model`` bench (``benches/model/run.py``) makes every input at the
+corner and mismatch sample that it runs at, in three ngspice runs on one
+thread, and reads nothing from another bench.
+
+.. list-table:: Inputs of the model
+   :header-rows: 1
+
+   * - Input
+     - Simulation
+   * - Trimmed code, stage delays on each edge, chip pulse width at ``tap0``
+     - ``line``: the line fixture of ``dline`` with the extracted core, the
+       search of ``trim_search.spice``, then 20 ns at the code found without
+       ripple (pulses after 3 ns)
+   * - Span sensitivity on each edge, pulse-width sensitivity
+     - ``line``: 62 ns at that code with 100 mV pp at 20 MHz on VDD, at least
+       six pulses after 5 ns, about one ripple period, as a least-squares
+       slope of ln span against ln of the supply's mean over each span
+   * - Mismatch sigma and rise-fall correlation
+     - ``cells``: 40 separate instances of the drawn delay cell in a chain,
+       each node loaded as a tap, on the bias of ``mt_iref`` and the DAC of
+       the extracted core at the trimmed code with the line at rest. Sigma
+       over mean of the stage delays, the larger edge
+   * - Summer unit edge on each edge
+     - ``cells``: unit 0 of ``mt_summer`` driven by node 20 of the chain,
+       the other units at rest, 200 fF on ``env``, normalised over -0.1 to
+       +1.0 ns about the node's crossing
+   * - Jitter of one stage edge (estimate)
+     - ``noise``: below
+   * - Span for the agreement row
+     - ``cells``: the first stage (a copy of ``dmux`` driving a node loaded as
+       ``tap0``), five middle stages (the chain's mean) and the last stage
+       (a node loaded as ``tap7``, with the disabled ``calmux`` input and the
+       divider)
+
+The delay cells of ``cells`` and ``noise`` are cell 4 of the extracted
+``mt_core``, cut out by the bench with its devices and its wiring
+(capacitance between its own nodes kept, the rest to VSS). Each node of the
+chain also carries the extracted wiring that a tap has outside its cells,
+a summer input and a divider input, as the taps do. Each instance has its own
+mismatch draw.
+
+The jitter is an estimate, because ngspice has no periodic noise analysis
+and its devices are silent in transient. One drawn cell on the same bias has
+its input set by bisection so that its starved node ``mid`` sits at VDD/2.
+``.noise`` (Sparse solver) integrates the noise at ``mid`` from 10 MHz to
+50 GHz, and the result divided by the slope of the rising edge of ``mid`` in
+the chain is the rms jitter of one stage edge. The operating point holds both
+devices of the inverter in conduction, which a starved edge does not, so the
+figure is an order of magnitude rather than a bound.
+
+The ``res_high_po`` resistors of ``mt_iref`` and of the DAC's cascode bias
+make thermal noise in ``.noise``. The run lists each as
+``onoise_total_r.<instance>.rbody`` and ``.rhead``, and the bench prints their
+sum at ``mid`` per block. Their flicker part is zero in ngspice with the kit's
+model. At
+``mid`` they give 8 to 20 uV rms (``mt_iref``) and 1.4 to 1.7 uV (DAC)
+against 1.6 to 1.9 mV in all, so the cell's own devices set the jitter.
+
+Figures
+-------
+
+Run: ``signoff sim signoff/mautap.toml model --corner C`` with two mismatch
+samples at each corner. The figures are the model's, fed by block simulations
+of the extracted core and cells and the schematic ``mt_iref``, ``mt_pwc``,
+``mt_summer`` and ``mt_div2``.
+
+.. list-table:: Model figures (``model`` bench)
+   :header-rows: 1
+
+   * - Corner
+     - Sample
+     - Sidelobe p95 (dBc)
+     - Span agreement, rise / fall (%)
+     - Code
+     - Unit delay, rise / fall (ps)
+     - Chip pulse (ps)
+     - Mismatch sigma (%)
+     - Supply sensitivity, rise / fall, width
+     - Unit edge 10-90, rise / fall (ps)
+     - Jitter (fs, estimate)
+   * - tt
+     - 1
+     - -25.71
+     - 0.47 / 0.70
+     - 9
+     - 246.9 / 254.9
+     - 1972
+     - 1.29
+     - -0.02 / -0.07, -0.11
+     - 54 / 51
+     - 713
+   * - tt
+     - 2
+     - -25.66
+     - 1.60 / 1.78
+     - 9
+     - 248.1 / 253.1
+     - 1957
+     - 1.44
+     - -0.02 / -0.05, -0.07
+     - 53 / 51
+     - 660
+   * - ss
+     - 1
+     - -25.96
+     - 0.08 / 1.28
+     - 12
+     - 248.2 / 251.3
+     - 2065
+     - 1.38
+     - -0.32 / -0.35, -0.50
+     - 73 / 61
+     - 445
+   * - ss
+     - 2
+     - -25.86
+     - 1.74 / 2.23
+     - 12
+     - 248.4 / 248.5
+     - 2039
+     - 1.27
+     - -0.33 / -0.36, -0.51
+     - 75 / 62
+     - 419
+   * - ff
+     - 1
+     - -25.41
+     - 0.46 / 0.26
+     - 6
+     - 240.3 / 254.1
+     - 1869
+     - 1.34
+     - +0.15 / +0.20, +0.22
+     - 48 / 45
+     - 666
+   * - ff
+     - 2
+     - -25.42
+     - 1.44 / 1.49
+     - 6
+     - 242.0 / 253.8
+     - 1857
+     - 1.49
+     - +0.19 / +0.20, +0.20
+     - 48 / 45
+     - 639
+
+The sidelobe row is met at every corner and sample. The stretch row of
+-25.5 dBc is met at tt and ss and missed at ff, where the nominal sidelobe
+is already -25.56 to -25.60 dBc. The largest term there is the spread of
+the line's own stages, chiefly its short first and last rising stages (see
+"Ends of the line" below). With every stage at its edge's mean delay, sample
+1 at ff would give -26.18 dBc (model, same inputs otherwise). Mismatch is 1.3 to 1.5 % per stage against the 3.5 % that the plan
+allows. Each run took at most 5.6 minutes at ss with both samples side by side on a
+loaded machine: ``line`` 223 to 260 s, ``cells`` 55 to 57 s, ``noise`` 20 to
+21 s and the model under 1 s.
+
+Schematic delay cell faster than the drawn one
+----------------------------------------------
+
+The first cut of the bench used the schematic ``mt_dcell`` with the drawn
+cell's wiring added. Its stages were 3 % faster than the line's middle
+stages at ss (235.2 and 235.6 ps against 242 and 243 ps on rise and fall,
+without mismatch), and the agreement row was missed at ss (3.9 to 5.6 %).
+The schematic draws each starve device as one 12 um finger, while the layout
+has two 6 um fingers. With the two fingers merged into one in a copy of the
+drawn cell, its stages gave 235.2 and 235.6 ps again, so the finger split
+alone accounts for the difference. Fix: the bench uses the drawn cell. Note
+that ``mt_pwc`` still simulates the schematic cell, so a drawn pulse-width
+controller can be expected to run about 3 % longer.
+
+Ends of the line
+----------------
+
+With the model's span taken as seven middle stages, the agreement row was
+missed at ff (5.3 % on the rising edge of one sample). The line's first and
+last rising stages were 218 and 205 ps there against about 252 ps in the
+middle (tt: 242 and 229 ps). ``tap0`` is driven by ``dmux``, and ``tap7``
+carries the disabled ``calmux`` input and the divider in place of a next
+cell and a divider copy. Fix: the model span takes its first and last stages
+from fixtures with those neighbours, which reproduce both (224 and 204 ps at
+ff). The line's stages are therefore unequal at ff, although the plan gives
+every tap the same load, and this spread sets most of the sidelobe there.
+
+Trip point of the noise run
+---------------------------
+
+A ``.dc`` sweep of the cell's input to find its trip point ran gmin stepping at
+every point and took minutes. The bench finds it by bisection with 14
+operating points, in 5 to 21 s.

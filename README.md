@@ -69,8 +69,8 @@ it, so its figures come from the CI run.
 | Tap delay mismatch, sigma / mean over 30 draws, rise / fall | at most 5 % | 2.7 / 2.2 % | | | `mismatch` | met |
 | Calibration logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` | met |
 | `mt_core` DRC errors, LVS | 0, match | 0, match | | | `signoff/mt_core.toml` | met |
-| Sidelobe at the 95th percentile of 1000 draws | at most -24 dBc | | | | `model` | not built |
-| Model span against transistors | at most 5 % | | | | `model` | not built |
+| Sidelobe at the 95th percentile of 1000 draws (model) | at most -24 dBc | -25.66 | -25.86 | -25.41 | `model` | met; stretch -25.5 missed at ff |
+| Model span against transistors | at most 5 % | 1.78 | 2.23 | 1.49 | `model` | met |
 | Logic flow: violations, setup and hold slack | 0, at least 0 | | | | `flow` | not built |
 
 The mid-code error and the step are printed beside the rows and gate
@@ -151,7 +151,7 @@ LVS, its extraction and the ripple row on the extracted netlist. CI runs
 | `make test` | runs pytest on the measurement code |
 | `make layout` | draws `mt_core` with `layout/mt_core.tcl` into `build/layout/mt_core.gds` and redraws `doc/mt_core_layout.png` |
 | `make crossed` | runs `dline` and `ripple` at four crossings of the corners (`signoff/crossed/`), outside CI |
-| `make model` | not built yet, fails |
+| `make model` | runs the `model` bench at the typical corner into `build/model` and prints its figures |
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/mautap.toml BENCH --corner tt`.
