@@ -416,18 +416,24 @@ passives, against the 3 % that the plan allows a unit delay. Its cause was
 not studied, and the trimmed delay at that crossing is judged by no bench,
 because ``top`` runs only at the locked corners.
 
-Pulse width at ff
------------------
+Pulse width
+-----------
 
-After the search ``top`` gives a chip pulse of 1929 ps at tt (code 9) but
+After the search ``top`` gave a chip pulse of 1929 ps at tt (code 9) but
 1824 ps at ff (code 6), against 1840 ps at least. Without ripple and at
-code 8, ``dline`` gives 7.80, 8.00 and 7.64 unit delays at tt, ss and ff. The
+code 8, ``dline`` gave 7.80, 8.00 and 7.64 unit delays at tt, ss and ff. The
 chain of ``mt_pwc`` ends after seven cells and a half cell, and the latch
 and the mux's fast edge add a delay that does not scale with the trim and is
-shortest at ff. More load on the width cells, or a full eighth cell with a
-faster reset path, would lengthen the pulse at every corner, with room at ss
-(8.00 unit delays there). Neither was run through ``top``, because one
-``top`` run takes about an hour a corner. The row stays open.
+shortest at ff.
+
+Each node of the width chain (the copy of ``dmux`` and the seven cells) now
+carries one more NMOS gate of 1.3/0.15 um, about 2 fF. In scratch runs of the
+line fixture without ripple, at code 6 and ff, the pulse went from 7.56 to
+7.66 unit delays with one 0.65 um gate a node and to 7.76 with two, and with
+the 1.3 um gate it is 8.48 unit delays (2068 ps) at ss and code 12. The
+starve devices of the chain's cells were also split into two 6 um fingers
+as in the drawn line, which shortened the pulse at ff to 7.51 unit delays, so
+the chain keeps one 12 um device.
 
 .. list-table:: Attempts at the chip pulse width row (1840 to 2160 ps)
    :header-rows: 1
@@ -448,17 +454,54 @@ faster reset path, would lengthen the pulse at every corner, with room at ss
      - as 2, with ``pw_n`` taken from the latch's own node and 6 fF on each
        width cell
      - 1929 ps at tt and 1824 ps at ff (``top``, extracted core)
+   * - 4
+     - as 3, with a 1.3/0.15 um gate load on each chain node
+     - 1880 ps at ff before the target change below; then 1992, 2108 and
+       1873 ps at tt, ss and ff (``top``, extracted core)
+
+Target count at ss
+------------------
+
+The first ``top`` run at ss with the gate loads ended the search on code 11
+(260 ps) and gave a chip pulse of 2230 ps, over the 2160 ps limit. Code 12
+runs at 243.6 and 244.2 ps (rise and fall) at ss without ripple, which is
+65.4 edges of ``ring_div`` in the window with the ss mux (m = 1.04). The
+count read 65 or 66 by phase, and the target of 65, which had been worked
+out with tt's mux delay, rejected code 12. The target is now 66, the count of
+a 242.5 ps ring with the ss mux (65.8). No decision moves at tt and ff, where
+the next faster codes count 67.7 and 67.2. ``top`` then ended on code 12 at
+ss with unit delays of 239.7 to 240.3 ps and a chip pulse of 2108 ps.
+
+Start of done in top
+--------------------
+
+With the tolerances of the next section, ``top`` at ss and ff failed in its
+post script, which found ``done`` rising twice. ``done`` started above
+mid-rail and fell at time zero, before the logic's first event had set the
+output bridge. The post script now takes only the edges of ``done`` after
+reset release.
 
 Run time of the top bench
 -------------------------
 
 With the extracted core, the larger DAC and the wider stages, ``top`` took
-44 minutes at tt alone (schematic with estimated wiring) and about an hour a
-corner with its three corners running side by side. The ss run passed a
-one-hour limit once and the bench's limit is now 100 minutes. The KLU solver
-saved 6 % on a 300 ns piece of the run, which was not taken. The plan's
-30 minutes is not met, and CI takes longer than the 45 minutes planned on
-8 cores.
+44 minutes at tt alone and about an hour a corner with its three corners
+running side by side. The KLU solver saved 6 % on a 300 ns piece of the run,
+which was not taken. ngspice spends about 70 % of the run evaluating the
+devices, and the step was held near 20 ps by the 25 ps limit and the
+default tolerances.
+
+On the first 150 ns of the run (scratch, tt), a relative tolerance of 2e-3
+with device bypass and a 50 ps step limit cut the time points from 7405 to
+4952. Bypass alone, or a looser tolerance alone, saved under 10 %, and Gear
+integration added time. A full run at tt with these settings gave a search
+of 1.681 us against 1.68 us, code 9 in both, unit delays of 243.8 to
+250.5 ps against 243.6 to 249.2 ps, a chip pulse of 1932 against 1929 ps, a
+sidelobe of -25.57 against -25.5 dBc, a rest level of 12.4 against 11.7 mV
+and 1.036 against 1.035 mW (before the logic and ``mt_pwc`` changes above,
+both runs with the same design). The bench now uses them. It took 39 to 40
+minutes a corner with six simulations side by side on 8 cores, against the
+30 minutes planned.
 
 Count read at long ring periods
 -------------------------------

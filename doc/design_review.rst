@@ -40,9 +40,8 @@ listed in ``signoff/pending``.
      - ``dline`` per edge; ``top`` ``unit_delay_ps`` per edge at every corner
      - Rise and fall at code 8 are 257 and 263 ps at tt, 309 and 310 ps at
        ss, and 216 and 226 ps at ff (``dline``, extracted). After the search
-       (``top``) the worst pulses lie between 243.6 and 249.2 ps at tt and
-       between 235.8 and 247.8 ps at ff. The ss run of ``top`` is judged in
-       CI.
+       (``top``) the worst pulses lie between 243.7 and 250.8 ps at tt,
+       239.7 and 240.3 ps at ss, and 234.2 and 245.5 ps at ff.
    * - 3
      - An unstarved calibration mux is outside the trim and pulls the trimmed
        delay to 236 ps at ss.
@@ -70,24 +69,29 @@ listed in ``signoff/pending``.
      - Ripple added to the budget. ``unit_delay_ps`` is the worst of all
        pulses after the search, on each edge, over at least one ripple period.
      - ``top`` at every corner
-     - Met at tt (243.6 to 249.2 ps, code 9) and ff (235.8 to 247.8 ps,
-       code 6). The ss run of ``top`` is judged in CI.
+     - Met at every corner: 243.7 to 250.8 ps at tt (code 9), 239.7 to
+       240.3 ps at ss (code 12) and 234.2 to 245.5 ps at ff (code 6).
    * - 6
      - A handshake after each window costs 2.42 us, and a count read one cycle
        after the window is still moving.
      - High
      - The count is compared two reference cycles after the window with no
        handshake, and the next bit is set in the same cycle.
-     - ``logic`` (random phase, ring_div periods from 3.7 to 14 ns); ``top``
-     - ``logic`` has 0 failures. ``top`` holds the final code 1.68 us after
-       reset release at tt and 2.23 us at ff.
+     - ``logic`` (random phase, ring_div periods from 3.7 to 16 ns); ``top``
+     - ``logic`` has 0 failures. The compare moved to three cycles after the
+       window (final code at 143 cycles, 2.29 us), because at 16 ns the
+       counter stopped only 52 ps before the compare. ``top`` holds the
+       final code 1.73 us after reset release at tt and 2.29 us at ss and
+       ff.
    * - 7
      - Codes 0 and 15 are never the answer on transistors.
      - Medium
      - The ``logic`` bench covers both ends with a ring model. A recorded
        make target runs ``top`` with the target moved to code 0 and 15.
      - ``logic``; recorded end-of-range runs
-     - ``logic`` passes at both ends. The recorded runs are not built yet.
+     - ``logic`` passes at both ends. ``make search-ends`` runs ``top`` at
+       each corner with the target forced to each end, recorded in the
+       search-ends record (Search from the ends of the code range).
    * - 8
      - The shared bias chain moves every tap together and counts in full in
        the mismatch figure.
@@ -103,16 +107,18 @@ listed in ``signoff/pending``.
      - The logic's clock is gated off once done is set. Its power comes from
        its flow.
      - ``logic`` (no gated clock edge after done); ``flow`` power report
-     - Clock gate checked in ``logic``. The flow is not built yet.
+     - Clock gate checked in ``logic``. The kit's clock-gating cell is timed
+       in the flow, and the logic draws 1.7 uW after ``done`` (``flow``,
+       tt Liberty) against 1.054 mW for the IP (``top``, tt).
    * - 10
      - A planted fault on a row of ``top`` costs about 35 CPU minutes.
      - Low
      - No planted fault aims at a row of ``top``.
      - CI wall time
      - The faults aim at ``dline`` (a reference resistor at half length),
-       ``logic`` and the layout's LVS. ``top`` takes about 45 minutes at tt
-       alone on one thread and about an hour a corner with its corners side
-       by side, over the plan.
+       ``ripple`` (the reference's output filter drawn to VSS), ``logic``
+       and the layout's LVS. ``top`` takes 39 to 40 minutes a corner with
+       six simulations side by side, over the plan (row R13).
    * - 11
      - ``env`` is biased only through a resistive divider, so its average sits
        at mid-rail and the rest level before each pulse falls by about
@@ -122,7 +128,7 @@ listed in ``signoff/pending``.
        ``env`` to a decoupled mid-rail divider while every tap is low and opens
        before the first unit moves, so no charge leaves ``env`` during a pulse.
      - ``top`` row ``envelope_rest`` (at most 30 mV)
-     - Met at tt and ff, 11.7 and 11.9 mV. The ss run is judged in CI.
+     - Met. 13.0, 17.7 and 12.5 mV at tt, ss and ff (``top``).
    * - 12
      - No figure checks the 2.0 ns chip pulse. A 1.6 ns pulse gives seven steps
        and a better sidelobe, so every row passes.
@@ -133,8 +139,8 @@ listed in ``signoff/pending``.
        ``envelope_steps`` (exactly 8)
      - The first ``top`` run at tt found this fault in the design itself:
        1.68 ns and seven steps, because the width cells lacked the divider
-       load. Now 1929 ps at tt and 1824 ps at ff, with eight steps. The
-       width is open at ff (row R16).
+       load. Now 1992, 2108 and 1873 ps at tt, ss and ff, with eight steps
+       (row R16).
    * - R1
      - A fully starved stage's delay does not go as VDD^(1-k), so the
        reference's exponent made most of the first circuit's span at tt.
@@ -226,17 +232,20 @@ listed in ``signoff/pending``.
        leaves the ss search slow.
      - Medium
      - m is re-measured on the extracted line (1.04, 1.14 and 1.20 at ss,
-       tt and ff), and the target (65) is the count of 242.5 ps, half an ss
-       step below 250 ps.
-     - ``dline`` ring; ``top`` unit delay
-     - See row 5. The logic bench covers ring_div periods up to 14 ns only.
+       tt and ff), and the target (66) is the count of 242.5 ps, half an ss
+       step below 250 ps, with the ss mux. A target of 65, worked out with
+       tt's mux, ended the ss search on code 11 (260 ps).
+     - ``dline`` ring; ``top`` unit delay; ``logic``
+     - See row 5. ss ends on code 12. The logic bench covers ring_div
+       periods up to 16 ns.
    * - R13
      - ``top`` exceeds its CPU bound.
      - Medium
-     - None yet. The extracted core and the larger DAC added devices.
+     - A relative tolerance of 2e-3, device bypass and a 50 ps step limit
+       in ``top``, which moved its figures at tt by at most 1.3 ps.
      - CI time printed
-     - ``top`` takes about 45 minutes a corner on one thread, over the 30 of
-       the plan (listed as ``top_runtime``).
+     - ``top`` takes 39 to 40 minutes a corner with six simulations side by
+       side, over the 30 of the plan (listed as ``top_runtime``).
    * - R14, R19, R20
      - The PMOS-starved stage was the flattest found, but its ss term needed
        a lever, and a starve device next to the output was worse.
@@ -260,8 +269,8 @@ listed in ``signoff/pending``.
      - ``mt_pwc`` drives an enabled copy of ``mt_mux`` with ``tap0``'s load
        before its width cells.
      - ``top`` rows ``chip_pulse_width`` and ``envelope_steps``
-     - Eight steps at tt and ff. Width 1929 ps at tt, 1824 ps at ff (open,
-       see row 12).
+     - Eight steps at every corner. Width 1992, 2108 and 1873 ps at tt, ss
+       and ff, after a gate load was added on each width node.
    * - R17
      - Starve devices and diode of different flavours double the ss step.
      - High

@@ -105,7 +105,7 @@ def envelope(roots, values):
     left.plot((time[inside] - begin) * 1e9, (shape["env"][inside] - baseline) * 1e3, color="tab:blue")
     left.set_xlabel("time (ns)")
     left.set_ylabel("env above rest (mV)")
-    left.set_xlim(0, 3.5)
+    left.set_xlim(0, 5.0)
     left.grid(alpha=0.3)
     shown = frequency < 3e9
     right.plot(frequency[shown] / 1e9, 20 * np.log10(magnitude[shown] / magnitude[0]), color="tab:blue")
