@@ -752,80 +752,90 @@ of the extracted core and cells and the schematic ``mt_iref``, ``mt_pwc``,
      - Jitter (fs, estimate)
    * - tt
      - 1
-     - -25.71
-     - 0.47 / 0.70
+     - -25.73
+     - 1.30 / 0.43
      - 9
-     - 246.9 / 254.9
-     - 1972
+     - 251.4 / 254.3
+     - 2045
      - 1.29
-     - -0.02 / -0.07, -0.11
+     - -0.01 / -0.05, -0.07
      - 54 / 51
      - 713
    * - tt
      - 2
-     - -25.66
-     - 1.60 / 1.78
+     - -25.65
+     - 0.91 / 0.76
      - 9
-     - 248.1 / 253.1
-     - 1957
+     - 246.3 / 250.5
+     - 2013
      - 1.44
-     - -0.02 / -0.05, -0.07
+     - -0.03 / -0.02, -0.08
      - 53 / 51
      - 660
    * - ss
      - 1
-     - -25.96
-     - 0.08 / 1.28
+     - -25.99
+     - 2.00 / 1.07
      - 12
-     - 248.2 / 251.3
-     - 2065
+     - 253.1 / 250.7
+     - 2140
      - 1.38
-     - -0.32 / -0.35, -0.50
+     - -0.32 / -0.35, -0.49
      - 73 / 61
      - 445
    * - ss
      - 2
-     - -25.86
-     - 1.74 / 2.23
+     - -26.02
+     - 1.81 / 1.65
      - 12
-     - 248.4 / 248.5
-     - 2039
+     - 248.6 / 247.1
+     - 2110
      - 1.27
-     - -0.33 / -0.36, -0.51
+     - -0.31 / -0.35, -0.51
      - 75 / 62
      - 419
    * - ff
      - 1
      - -25.41
-     - 0.46 / 0.26
+     - 1.40 / 0.24
      - 6
-     - 240.3 / 254.1
-     - 1869
+     - 244.8 / 254.0
+     - 1938
      - 1.34
-     - +0.15 / +0.20, +0.22
+     - +0.19 / +0.15, +0.14
      - 48 / 45
      - 666
    * - ff
      - 2
-     - -25.42
-     - 1.44 / 1.49
+     - -25.36
+     - 1.04 / 0.54
      - 6
-     - 242.0 / 253.8
-     - 1857
+     - 241.0 / 251.4
+     - 1919
      - 1.49
-     - +0.19 / +0.20, +0.20
-     - 48 / 45
+     - +0.19 / +0.19, +0.17
+     - 48 / 44
      - 639
 
 The sidelobe row is met at every corner and sample. The stretch row of
 -25.5 dBc is met at tt and ss and missed at ff, where the nominal sidelobe
-is already -25.56 to -25.60 dBc. The largest term there is the spread of
+is already -25.53 to -25.56 dBc. The largest term there is the spread of
 the line's own stages, chiefly its short first and last rising stages (see
 "Ends of the line" below). With every stage at its edge's mean delay, sample
-1 at ff would give -26.18 dBc (model, same inputs otherwise). Mismatch is 1.3 to 1.5 % per stage against the 3.5 % that the plan
-allows. Each run took at most 5.6 minutes at ss with both samples side by side on a
-loaded machine: ``line`` 223 to 260 s, ``cells`` 55 to 57 s, ``noise`` 20 to
-21 s and the model under 1 s.
+1 at ff gave -26.18 dBc in the bench's first runs, before the gate loads of
+``mt_pwc`` (model, same inputs otherwise). Mismatch is 1.3 to 1.5 % per
+stage against the 3.5 % that the plan allows. In those first runs each run
+took at most 5.6 minutes at ss with both samples side by side on a loaded
+machine: ``line`` 223 to 260 s, ``cells`` 55 to 57 s, ``noise`` 20 to 21 s
+and the model under 1 s.
+
+The planted fault ``iref_filter_to_vss`` (the output gate filter of
+``mt_iref`` drawn to VSS) moves the supply sensitivity that the model takes.
+With it, the model bench at tt gave +0.056 and +0.080 on the rising edge for
+the two samples, against -0.007 and -0.030 without it, and ``ripple`` at tt
+gave 72.7 ps pp, which fails the ripple row. The sidelobe percentile was
+-25.65 to -25.73 dBc with and without it, because ripple scales all stages
+together.
 
 Schematic delay cell faster than the drawn one
 ----------------------------------------------

@@ -1,0 +1,413 @@
+Mautap datasheet
+================
+
+Mautap is a self-calibrating pulse shaper for the ultra-wideband ranging
+transmitter of a wireless microcontroller, in SKY130 with 1.8 V devices. Each
+2 ns chip pulse from the baseband runs down a seven-tap current-starved delay
+line with a unit delay of 250 ps, and eight equal switched-capacitor units add
+the eight taps into a mid-rail output (``env``). The output is an eight-step
+trapezoidal envelope for the power amplifier's amplitude path. At power-up
+the calibration logic closes the line into a ring through its calibration
+mux, counts the ring against the 62.4 MHz reference, and sets the 4-bit bias
+DAC by a binary search. The unit delay then holds while the logic of the
+microcontroller puts ripple on the shared supply. The carrier, the
+oscillator and the power amplifier are outside this IP.
+
+Block diagram
+-------------
+
+::
+
+   in --> mt_pwc --pw_n--> dmux --> tap0 --> D1 --> ... --> D7 --> tap7
+          (8 unit delays)          ^                              |
+                                   +---- calmux (cal) <-----------+
+   tap0..tap7 --> mt_summer (8 units, cap_mim_m3_1) --> env (200 fF)
+   tap7 --> mt_div2 --> ring_div --> mt_cal --> code[3:0], cal, mute, done
+   mt_iref --> mt_dac (code[3:0]) --> vbp --> every starved stage
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Function
+   * - ``mt_iref``
+     - Reference current through a ``res_high_po`` resistor, rising with
+       the supply (exponent 0.80 to 0.82), output gate filtered against
+       20 MHz ripple
+   * - ``mt_dac``
+     - 4-bit binary cascode mirror, six fixed and 1, 2, 4, 8 switched units,
+       into the PMOS diode that sets ``vbp``
+   * - ``mt_dcell``
+     - One unit delay, two inverters starved on the PMOS side from ``vbp``
+   * - ``mt_mux``
+     - Starved tri-state inverter, used as ``dmux`` (pulse path) and
+       ``calmux`` (ring path)
+   * - ``mt_core``
+     - Line of seven cells, both muxes and the DAC, drawn in Magic
+   * - ``mt_pwc``
+     - Latch set by the chip pulse's rising edge and reset by a copy of
+       ``dmux`` and eight unit delays, so the pulse is 8 unit delays wide
+   * - ``mt_summer``
+     - Eight identical units (``mt_summer_unit``), each a gated tap receiver,
+       three delay inverters and a driver into a 16 fF MIM capacitor on
+       ``env``, with a rest switch to the mid-rail divider
+   * - ``mt_div2``
+     - Divide-by-two of ``tap7`` for the counter, enabled by ``cal``
+   * - ``mt_cal``
+     - Calibration logic (SystemVerilog), clock-gated after ``done``
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``in``
+     - input
+     - Chip pulses, 2.0 ns wide, at up to 124.8 MHz; only the rising edge
+       is used
+   * - ``clk``
+     - input
+     - 62.4 MHz reference clock of the calibration logic
+   * - ``rst_n``
+     - input
+     - Asynchronous reset, active low; its release starts the calibration
+   * - ``env``
+     - output
+     - Envelope, at mid-rail at rest, rising by about 0.7 V in eight steps;
+       load 200 fF
+   * - ``done``
+     - output
+     - Asserted when the calibration has ended and pulses pass
+   * - ``VDD``, ``VSS``
+     - supply
+     - 1.62 to 1.98 V, shared with digital logic
+
+``code[3:0]``, ``cal``, ``mute`` and ``ring_div`` run between ``mt_cal`` and
+the analog blocks and are not pins of the IP. ``mute`` blocks the chip
+pulses at ``mt_pwc`` and holds the summer's units off while the ring runs.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply ``VDD``
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Supply ripple, 20 MHz
+     -
+     -
+     - 100
+     - mV pp
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Reference clock
+     -
+     - 62.4
+     -
+     - MHz
+   * - Pulse repetition frequency
+     -
+     - 124.8
+     -
+     - MHz
+   * - Chip pulse width at ``in``
+     -
+     - 2.0
+     -
+     - ns
+   * - Load on ``env``
+     -
+     - 200
+     -
+     - fF
+
+The corners of characterisation are tt (1.8 V, 27 C), ss (1.62 V, -40 C,
+resistors and capacitors high) and ff (1.98 V, 85 C, resistors and
+capacitors low). The testbenches drive ``clk``, ``rst_n`` and ``in`` through
+50 ohm with 100 ps edges and put 100 mV pp of 20 MHz ripple on ``VDD``.
+
+Calibration
+-----------
+
+The search starts when ``rst_n`` is released and runs on ``clk``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Reference cycles
+     - Action
+   * - Reset synchroniser
+     - 2
+     - ``mute`` and ``code`` = 8 held
+   * - Start
+     - 1
+     - ``cal`` closes the ring
+   * - Four steps, code3 to code0
+     - 4 x 35
+     - The bit is set, ``ring_div`` is counted over 32 cycles, and the
+       count is compared with the target three cycles after the window. The
+       bit is cleared if the count is above the target
+   * - Drain
+     - 2
+     - ``cal`` falls, the line empties, then ``mute`` falls and ``done``
+       rises
+   * - Done
+     -
+     - The logic's clock is gated off until the next reset
+
+The final code is held 143 cycles (2.29 us) after reset release and ``done``
+rises two cycles later. The target count is 66, the count of a ring whose
+unit delay is half an ss code step below 250 ps (242.5 ps) with the ss mux
+delay measured on the extracted line (1.04 unit delays, against 1.14 at tt
+and 1.20 at ff). The count is
+taken on rising edges of ``ring_div`` only, so one count is about 1.5 % of
+the unit delay.
+
+Electrical characteristics
+--------------------------
+
+Figures come from ngspice through ``signoff sim`` on the bench named, with
+``mt_core`` simulated from its extracted layout (capacitance only) and the
+other blocks from their schematics, with junction areas and estimated wire
+loads (marked "extracted core"). ``top`` is the whole IP from reset with
+``mt_cal`` in d_cosim. Model figures come from ``mautap/model.py``, fed by
+the ``model`` bench's own block simulations at the same corner. Min and max
+are taken over the three corners, with the corner in parentheses, and typ
+is tt. The ``top``, ``dline``, ``ripple`` and ``model`` figures come from
+runs of the design as it stands. The mismatch figure comes from an earlier
+run of the same delay line, before the gate loads of ``mt_pwc`` were added.
+On the rising edge the steps between adjacent codes are 11.5 to 13.7 ps at
+tt and 13.5 to 16.6 ps at ss. At ff they are uneven, 5.0 to 16.4 ps, but
+the delay still falls at every code (``sweep``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 8 13 16
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Unit delay after the search, worst pulse of each edge
+     - 234.2 (ff)
+     - 243.7 to 250.8
+     - 250.8 (tt)
+     - ps
+     - 230 to 270
+     - ``top``, extracted core
+   * - Mean unit delay after the search, rise / fall
+     - 236.6 / 249.1 (ff)
+     - 244.5 / 250.3
+     - 242.8 / 243.5 (ss)
+     - ps
+     -
+     - ``top``, extracted core
+   * - Code found by the search
+     - 6 (ff)
+     - 9
+     - 12 (ss)
+     -
+     -
+     - ``top``, extracted core
+   * - Search holds its final code, from reset release
+     - 1.729 (tt)
+     - 1.729
+     - 2.290 (ss, ff)
+     - us
+     - at most 2.4
+     - ``top``, extracted core
+   * - Chip pulse at ``tap0``, worst pulse
+     - 1873 (ff)
+     - 1992
+     - 2108 (ss)
+     - ps
+     - 1840 to 2160
+     - ``top``, extracted core
+   * - First envelope sidelobe, worst pulse
+     - -25.47 (ss)
+     - -25.32
+     - -25.32 (tt)
+     - dBc
+     - at most -24
+     - ``top``, extracted core
+   * - Steps on the rising envelope, fewest of any pulse
+     - 8
+     - 8
+     - 8
+     -
+     - exactly 8
+     - ``top``, extracted core
+   * - Envelope full scale above rest
+     - 691.9 (ff)
+     - 705.3
+     - 705.3 (tt)
+     - mV
+     -
+     - ``top``, extracted core
+   * - Rest level of ``env`` from mid-rail
+     - 12.5 (ff)
+     - 13.0
+     - 17.7 (ss)
+     - mV
+     - at most 30
+     - ``top``, extracted core
+   * - Average power, 124.8 MHz PRF, ring open
+     - 0.730 (ss)
+     - 1.054
+     - 1.619 (ff)
+     - mW
+     - at most 1.2 at tt
+     - ``top``, extracted core
+   * - Calibration logic power after ``done``
+     -
+     - 0.0017
+     -
+     - mW
+     -
+     - ``flow``, routed, tt Liberty
+   * - DAC code range about 250 ps, each end and edge, at tt
+     - 32.0
+     -
+     - 50.1
+     - %
+     - at least 30
+     - ``dline``, extracted core
+   * - Unit delay error at code 8, rise / fall
+     - -13.7 / -9.7 (ff)
+     - +2.8 / +5.3
+     - +23.6 / +23.9 (ss)
+     - %
+     -
+     - ``dline``, extracted core
+   * - Code step, rise
+     - 10.7 (ff)
+     - 13.0
+     - 15.9 (ss)
+     - ps
+     -
+     - ``dline``, extracted core
+   * - Code nearest 250 ps without ripple, codes spare
+     - 5, 5 (ff)
+     - 9, 6
+     - 12, 3 (ss)
+     -
+     - at least 2 spare
+     - ``dline``, extracted core
+   * - Tap span under 100 mV pp, 20 MHz ripple, worse edge
+     - 10.9 (tt)
+     - 10.9
+     - 40.1 (ss)
+     - ps pp
+     - at most 50
+     - ``ripple``, extracted core
+   * - Tap delay mismatch, sigma / mean over 30 draws, rise / fall
+     -
+     - 2.7 / 2.2
+     -
+     - %
+     - at most 5
+     - ``mismatch``, extracted core
+   * - First sidelobe, 95th percentile of 1000 draws, worse sample
+     - -25.99 (ss)
+     - -25.65
+     - -25.36 (ff)
+     - dBc
+     - at most -24
+     - ``model``
+   * - Model tap span against the transistors', worse edge and sample
+     - 1.30 (tt)
+     - 1.30
+     - 2.00 (ss)
+     - %
+     - at most 5
+     - ``model``
+   * - Stage delay mismatch, sigma / mean, 40 drawn cells
+     - 1.27 (ss)
+     - 1.29 to 1.44
+     - 1.49 (ff)
+     - %
+     -
+     - ``model`` block simulation, extracted cell
+   * - Jitter of one stage edge, rms (estimate from ``.noise``)
+     - 419 (ss)
+     - 660 to 713
+     - 713 (tt)
+     - fs
+     -
+     - ``model`` block simulation, extracted cell
+   * - Logic: setup slack, hold slack, routed violations
+     -
+     - 0.939, 0.082, 0
+     -
+     - ns, ns, -
+     - at least 0, at least 0, 0
+     - ``flow``, worst of slow and fast with a 5 % derate
+   * - ``mt_core`` area
+     -
+     - 7964
+     -
+     - um2
+     -
+     - layout
+
+Curves
+------
+
+.. figure:: delay_vs_code.png
+
+   Unit delay (open tap span over seven) against the DAC code, without
+   ripple, at the three corners (``sweep`` bench of ``make curves``,
+   extracted core).
+
+.. figure:: envelope.png
+
+   One envelope after the search at tt and its spectrum, with the first
+   sidelobe marked (``top``, extracted core).
+
+.. figure:: ripple_span.png
+
+   Rising tap span under 100 mV pp, 20 MHz ripple at the code nearest
+   250 ps, one point a pulse, less its mean (``ripple``, extracted core).
+
+.. figure:: mt_core_layout.png
+
+   Layout of ``mt_core``: the delay line and muxes in one row along the
+   top, the DAC's common-centroid array below (7964 um2).
+
+Open items
+----------
+
+Every row of the specification is met at every corner where it applies.
+Two stretch rows, which gate nothing, are missed: the unit delay within 4 %
+of 250 ps (240 to 260 ps) at ss and ff, where the worst pulses reach 239.7
+and 234.2 ps, and the sidelobe at or below -25.5 dBc at ff, where the model
+gives -25.36 dBc. At ff the first and last stages of the line are shorter
+than the others, which sets most of that sidelobe.
+
+The ``top`` bench takes 39 to 40 minutes a corner on one thread with six
+simulations side by side, against the 30 minutes planned, and stands open in
+the project's list of open items. The code step at ss is 16 ps (6.4 % of
+250 ps), above the plan's 6 % but within the rows. The jitter is an estimate
+from ``.noise`` at one operating point, because ngspice has no periodic noise
+analysis. ``mt_pwc``, ``mt_summer``, ``mt_iref`` and ``mt_div2`` are not
+drawn and are simulated from their schematics with estimated wire loads.

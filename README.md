@@ -47,43 +47,45 @@ other blocks from their schematics, with junction areas and estimated wire
 loads, through `signoff sim` on the bench named. `top` runs the whole IP from
 reset with the calibration logic in ngspice's d_cosim and 100 mV pp, 20 MHz
 ripple on the supply. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C,
-resistors and capacitors high) and ff (1.98 V, 85 C, low). The `top` run at
-ss passed the one-hour limit of that run while two other corners ran beside
-it, so its figures come from the CI run.
+resistors and capacitors high) and ff (1.98 V, 85 C, low). Model figures come
+from `mautap/model.py`, fed by the `model` bench's own block simulations. The
+datasheet (Mautap datasheet, "Electrical characteristics") gives every figure
+with its source.
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| First envelope sidelobe | at most -24 dBc | -25.5 | | -25.5 | `top` | met at tt and ff |
-| Unit delay after the search, worst pulse | 230 to 270 ps | 243.6 to 249.2 | | 235.8 to 247.8 | `top` | met at tt and ff |
-| Code found by the search | | 9 | | 6 | `top` | |
-| Search holds its final code, from reset release | at most 2.4 us | 1.68 | | 2.23 | `top` | met at tt and ff |
-| Chip pulse width at tap0, worst pulse | 1840 to 2160 ps | 1929 | | 1824 | `top` | missed at ff |
-| Steps on the rising envelope | 8 | 8 | | 8 | `top` | met at tt and ff |
-| Envelope rest level from mid-rail | at most 30 mV | 11.7 | | 11.9 | `top` | met at tt and ff |
-| Average power, 124.8 MHz PRF, ring open | at most 1.2 mW | 1.035 | | | `top` | met |
+| First envelope sidelobe, worst pulse | at most -24 dBc | -25.32 | -25.47 | -25.44 | `top` | met |
+| Unit delay after the search, worst pulse | 230 to 270 ps | 243.7 to 250.8 | 239.7 to 240.3 | 234.2 to 245.5 | `top` | met |
+| Code found by the search | | 9 | 12 | 6 | `top` | |
+| Search holds its final code, from reset release | at most 2.4 us | 1.729 | 2.290 | 2.290 | `top` | met |
+| Chip pulse width at tap0, worst pulse | 1840 to 2160 ps | 1992 | 2108 | 1873 | `top` | met |
+| Steps on the rising envelope | 8 | 8 | 8 | 8 | `top` | met |
+| Envelope rest level from mid-rail | at most 30 mV | 13.0 | 17.7 | 12.5 | `top` | met |
+| Average power, 124.8 MHz PRF, ring open | at most 1.2 mW at tt | 1.054 | 0.730 | 1.619 | `top` | met |
 | Calibration logic power after `done` | printed | 0.0017 mW | | | `flow` | |
-| DAC code range about 250 ps, each end and edge | at least 30 % | 32.1 to 50.0 | | | `dline` | met |
-| Unit delay error at code 8, rise / fall | printed | +2.8 / +5.4 % | +23.6 / +23.9 % | -13.6 / -9.7 % | `dline` | |
-| Code step, rise | | 13.0 ps | 16.0 ps | 10.6 ps | `dline` | |
+| DAC code range about 250 ps, each end and edge | at least 30 % at tt | 32.0 to 50.1 | | | `dline` | met |
+| Unit delay error at code 8, rise / fall | printed | +2.8 / +5.3 % | +23.6 / +23.9 % | -13.7 / -9.7 % | `dline` | |
+| Code step, rise | | 13.0 ps | 15.9 ps | 10.7 ps | `dline` | |
 | Code nearest 250 ps without ripple, codes spare | at least 2 spare | 9, 6 | 12, 3 | 5, 5 | `dline` | met |
-| Tap span under ripple at that code, worse edge | at most 50 ps pp | 10.5 | 40.0 | 24.2 | `ripple` | met |
+| Tap span under ripple at that code, worse edge | at most 50 ps pp | 10.9 | 40.1 | 24.3 | `ripple` | met |
 | Tap delay mismatch, sigma / mean over 30 draws, rise / fall | at most 5 % | 2.7 / 2.2 % | | | `mismatch` | met |
+| Sidelobe at the 95th percentile of 1000 draws, worse sample | at most -24 dBc | -25.65 | -25.99 | -25.36 | `model` | met; stretch -25.5 missed at ff |
+| Model span against transistors, worse edge and sample | at most 5 % | 1.30 | 2.00 | 1.40 | `model` | met |
 | Calibration logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` | met |
-| `mt_core` DRC errors, LVS | 0, match | 0, match | | | `signoff/mt_core.toml` | met |
-| Sidelobe at the 95th percentile of 1000 draws (model) | at most -24 dBc | -25.66 | -25.86 | -25.41 | `model` | met; stretch -25.5 missed at ff |
-| Model span against transistors | at most 5 % | 1.78 | 2.23 | 1.49 | `model` | met |
 | Logic flow: violations, setup and hold slack, worst of its slow and fast corners | 0, at least 0, at least 0 | 0, 0.939 ns, 0.082 ns | | | `flow` | met |
+| `mt_core` DRC errors, LVS | 0, match | 0, match | | | `signoff/mt_core.toml` | met |
 
 The mid-code error and the step are printed beside the rows and gate
-nothing. The search times of `top` were measured before the compare moved
-one reference cycle later, and are 64 ns short (design notes, "Count read
-at long ring periods"). d_cosim draws no current, so the logic's power after
-`done` comes from its flow and is printed beside the average power. The
-average power at tt is above the plan's budget of 1.0 mW and under the
-row's 1.2 mW. Its split over the blocks was not measured. Four
+nothing. The mismatch figure comes from a run of the same delay line before
+the gate loads of `mt_pwc` were added. d_cosim draws no current, so the
+logic's power after `done` comes from its flow and is printed beside the
+average power. The average power at tt is above the plan's budget of 1.0 mW
+and under the row's 1.2 mW. Its split over the blocks was not measured. Four
 crossings of the corners were run through `dline` and `ripple` by
 `make crossed`, and their rows held at every crossing (design notes,
-"Crossed corners"). `top` was not run at the crossings.
+"Crossed corners"). `top` was not run at the crossings. `make search-ends`
+runs `top` with the search forced to each end of the code range, and its
+results are recorded in "Search from the ends of the code range".
 
 `dline` and `ripple` each find the code nearest 250 ps in their own runs
 without ripple, by a binary search on the bits and a check of the next code.
@@ -95,9 +97,9 @@ as d ln span / d ln VDD at 20 MHz, rise / fall (extracted core).
 
 | Term | tt, code 9 | ss, code 12 | ff, code 5 |
 |---|---|---|---|
-| Reference | -0.2 / -0.0 ps, -0.002 / -0.001 | +0.0 / +0.0 ps, +0.000 / -0.000 | -0.3 / +1.0 ps, -0.003 / +0.011 |
-| DAC and mirror | -4.9 / -5.1 ps, -0.05 / -0.05 | -12.1 / -12.8 ps, -0.14 / -0.15 | -5.0 / -5.0 ps, -0.05 / -0.05 |
-| Stages | +3.1 / -1.2 ps, +0.03 / -0.01 | -21.8 / -25.2 ps, -0.18 / -0.21 | +24.1 / +21.4 ps, +0.27 / +0.23 |
+| Reference | +0.4 / +0.3 ps, +0.005 / +0.003 | +0.0 / -0.0 ps, +0.000 / -0.000 | -0.4 / -0.2 ps, -0.005 / -0.003 |
+| DAC and mirror | -5.6 / -4.3 ps, -0.06 / -0.04 | -3.1 / -3.4 ps, -0.03 / -0.03 | -6.0 / -6.3 ps, -0.07 / -0.07 |
+| Stages | +3.5 / -1.0 ps, +0.04 / -0.01 | -30.7 / -34.5 ps, -0.29 / -0.33 | +24.6 / +24.4 ps, +0.28 / +0.26 |
 
 The full list of open items is `signoff/pending`, which CI prints.
 
@@ -135,12 +137,10 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` is the test command. The `top` bench takes about 45 minutes at
-tt on one thread when it runs alone, and about an hour a corner when its
-three corners run side by side with the other benches, which sets the time
-of `make check` on 8 cores. A machine with
-2 cores needs far longer, because the three corners of `top` no longer run
-at once.
+`make check` is the test command. The `top` bench takes 39 to 40 minutes a
+corner on one thread with six simulations side by side on 8 cores, and its
+three corners set the time of `make check`. A machine with 2 cores needs
+longer, because the three corners of `top` no longer run at once.
 
 `make check` runs the pytest suite of the
 measurement code, builds the logic and the layout, runs `signoff run` on
@@ -159,6 +159,21 @@ LVS, its extraction and the ripple row on the extracted netlist. CI runs
 | `make flow` | takes `mt_cal` through OpenROAD-flow-scripts into `build/flow`, times it at its slow and fast corners and prints the `flow` bench's figures |
 | `make crossed` | runs `dline` and `ripple` at four crossings of the corners (`signoff/crossed/`), outside CI |
 | `make model` | runs the `model` bench at the typical corner into `build/model` and prints its figures |
+| `make search-ends` | runs `top` at every corner with the search forced to code 0 and to code 15, outside CI, and writes the record `doc/search_ends.rst` |
+| `make curves` | runs the `sweep` bench (unit delay at every code) at every corner into `build/curves`, outside CI |
+| `make plots` | draws the datasheet's curves from `build/curves` and the last `make check` run into `doc/` |
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project,
+and it must make the named row or check fail.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `iref_resistor_half_length` | the resistor of `mt_iref`'s diode branch at half its length | `code_range` (`dline`) |
+| `iref_filter_to_vss` | `mt_iref`'s output gate filter drawn as an NMOS capacitor to VSS, which moves the supply sensitivity that the model takes | `ripple_span` (`ripple`) |
+| `dac_cascode_gate` | the fixed DAC units' cascode gates given the wrong net in the layout script | LVS (`signoff/mt_core.toml`) |
+| `search_direction` | the search clears a bit when the count is below the target | `logic_bench` (`logic`) |
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/mautap.toml BENCH --corner tt`.
