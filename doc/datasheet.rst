@@ -373,6 +373,10 @@ the delay still falls at every code (``sweep``, extracted core).
 Curves
 ------
 
+The curves are drawn by ``doc/plots.py`` (``make plots``) from the run
+folders of the benches named, and the layout's picture by
+``layout/mt_core_png.py`` (``make layout``).
+
 .. figure:: delay_vs_code.png
 
    Unit delay (open tap span over seven) against the DAC code, without
