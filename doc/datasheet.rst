@@ -45,12 +45,13 @@ Block diagram
    * - ``mt_core``
      - Line of seven cells, both muxes and the DAC, drawn in Magic
    * - ``mt_pwc``
-     - Latch set by the chip pulse's rising edge and reset by a copy of
-       ``dmux`` and eight unit delays, so the pulse is 8 unit delays wide
+     - Latch set by the chip pulse's rising edge and reset through a copy of
+       ``dmux``, seven delay cells and a half cell, so the pulse is about 8
+       unit delays wide
    * - ``mt_summer``
      - Eight identical units (``mt_summer_unit``), each a gated tap receiver,
-       three delay inverters and a driver into a 16 fF MIM capacitor on
-       ``env``, with a rest switch to the mid-rail divider
+       three delay inverters, a predriver and a driver into a 16 fF MIM
+       capacitor on ``env``, with a rest switch to the mid-rail divider
    * - ``mt_div2``
      - Divide-by-two of ``tap7`` for the counter, enabled by ``cal``
    * - ``mt_cal``
