@@ -49,8 +49,10 @@ def envelope_spectrum(time, env, start, stop, baseline, step=1e-12, resolution=1
 def first_sidelobe(frequency, magnitude):
     """(dBc, sidelobe frequency, first null) of a magnitude spectrum starting at 0 Hz.
 
-    The first null is the first local minimum going up from 0 Hz, and the
-    sidelobe is the highest magnitude between the null and twice its frequency.
+    The first null is the first local minimum after the magnitude has fallen
+    below half of its value at 0 Hz, and the sidelobe is the highest magnitude
+    between the null and twice its frequency. A rise before the half-level
+    crossing is ripple on the main lobe, not a null.
     """
     frequency = np.asarray(frequency, dtype=float)
     magnitude = np.asarray(magnitude, dtype=float)
@@ -59,7 +61,10 @@ def first_sidelobe(frequency, magnitude):
     if not magnitude[0] > 0.0:
         raise WaveformError("the pulse has no area above its baseline")
 
-    rising = np.flatnonzero(np.diff(magnitude) > 0)
+    below = np.flatnonzero(magnitude < 0.5 * magnitude[0])
+    if len(below) == 0:
+        raise WaveformError("the main lobe never falls to half its peak")
+    rising = below[0] + np.flatnonzero(np.diff(magnitude[below[0]:]) > 0)
     if len(rising) == 0:
         raise WaveformError("the spectrum has no null")
     null = frequency[rising[0]]

@@ -118,6 +118,16 @@ def test_sidelobe_band_ends_at_twice_the_null():
     assert dbc == pytest.approx(-20.0)
 
 
+def test_ripple_on_the_main_lobe_is_no_null():
+    frequency = np.arange(0.0, 400e6, 1e6)
+    magnitude = np.interp(frequency, [0, 100e6, 150e6, 180e6, 250e6, 400e6],
+                          [1.0, 0.01, 0.1, 0.02, 0.3, 0.01])
+    magnitude[1] = 1.001
+    dbc, peak, null = first_sidelobe(frequency, magnitude)
+    assert null == 100e6
+    assert dbc == pytest.approx(-20.0)
+
+
 def test_flat_spectrum_has_no_null():
     with pytest.raises(WaveformError):
         first_sidelobe(np.linspace(0, 1e9, 11), np.linspace(1, 0.1, 11))
