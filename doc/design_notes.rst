@@ -481,6 +481,17 @@ mid-rail and fell at time zero, before the logic's first event had set the
 output bridge. The post script now takes only the edges of ``done`` after
 reset release.
 
+Sidelobe of short pulses
+------------------------
+
+The end-of-range run of ``top`` at tt with the search forced to code 15
+(167 ps, a 1.41 ns pulse) printed a first sidelobe of 0 dBc. On 7 of its 12
+pulses the spectrum rose by less than 0.1 % between 0 and 1 MHz, and the
+measurement took that rise as the first null, so its band held the main lobe.
+The first null is now the first local minimum after the magnitude has fallen
+below half of its value at 0 Hz. The same run then gave -25.7 dBc, and the
+figures of the other runs did not change.
+
 Run time of the top bench
 -------------------------
 
