@@ -484,13 +484,15 @@ reset release.
 Sidelobe of short pulses
 ------------------------
 
-The end-of-range run of ``top`` at tt with the search forced to code 15
-(167 ps, a 1.41 ns pulse) printed a first sidelobe of 0 dBc. On 7 of its 12
-pulses the spectrum rose by less than 0.1 % between 0 and 1 MHz, and the
-measurement took that rise as the first null, so its band held the main lobe.
-The first null is now the first local minimum after the magnitude has fallen
-below half of its value at 0 Hz. The same run then gave -25.7 dBc, and the
-figures of the other runs did not change.
+The end-of-range runs of ``top`` at tt and ff with the search forced to
+code 15 (167 and 143 ps, pulses of 1.41 and 1.20 ns) printed a first
+sidelobe of 0 dBc. On 5 of the first 12 pulses at tt the spectrum rose by
+less than 0.1 % between 0 and 1 MHz, and the measurement took that rise as
+the first null, so its band held the main lobe. The first null is now the
+first local minimum after the magnitude has fallen below half of its value
+at 0 Hz. The same runs then gave -25.7 and -25.2 dBc, and the ``top`` runs
+at the corners' own codes gave the same figures as before (-25.32, -25.47
+and -25.44 dBc at tt, ss and ff).
 
 Run time of the top bench
 -------------------------
