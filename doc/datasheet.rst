@@ -192,8 +192,8 @@ loads (marked "extracted core"). ``top`` is the whole IP from reset with
 the ``model`` bench's own block simulations at the same corner. Min and max
 are taken over the three corners, with the corner in parentheses, and typ
 is tt. The ``top``, ``dline``, ``ripple`` and ``model`` figures come from
-runs of the design as it stands. The mismatch figure comes from an earlier
-run of the same delay line, before the gate loads of ``mt_pwc`` were added.
+runs of the design as it stands, and the mismatch and flow figures from
+the CI run of ``make check``, where every other figure came out the same.
 On the rising edge the steps between adjacent codes are 11.5 to 13.7 ps at
 tt and 13.5 to 16.6 ps at ss. At ff they are uneven, 5.0 to 16.4 ps, but
 the delay still falls at every code (``sweep``, extracted core).
@@ -323,7 +323,7 @@ the delay still falls at every code (``sweep``, extracted core).
      - ``ripple``, extracted core
    * - Tap delay mismatch, sigma / mean over 30 draws, rise / fall
      -
-     - 2.7 / 2.2
+     - 2.4 / 2.1
      -
      - %
      - at most 5
@@ -358,7 +358,7 @@ the delay still falls at every code (``sweep``, extracted core).
      - ``model`` block simulation, extracted cell
    * - Logic: setup slack, hold slack, routed violations
      -
-     - 0.939, 0.082, 0
+     - 0.210, 0.110, 0
      -
      - ns, ns, -
      - at least 0, at least 0, 0

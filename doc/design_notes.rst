@@ -514,7 +514,11 @@ sidelobe of -25.57 against -25.5 dBc, a rest level of 12.4 against 11.7 mV
 and 1.036 against 1.035 mW (before the logic and ``mt_pwc`` changes above,
 both runs with the same design). The bench now uses them. It took 39 to 40
 minutes a corner with six simulations side by side on 8 cores, against the
-30 minutes planned.
+30 minutes planned. In the CI run of ``make check`` on a clean clone, where
+up to eleven simulations shared 8 cores, the three corners took 48 to 57
+minutes and the whole run 83 minutes, against the 45 minutes planned. The
+planted faults run after every row, and the three ``ripple`` runs of
+``iref_filter_to_vss`` took most of their 26 minutes.
 
 Count read at long ring periods
 -------------------------------
@@ -534,9 +538,8 @@ cycles, the final code is held 143 cycles (2.29 us) after reset release and
 ``done`` follows two cycles later. The testbench passes with periods of 3.7
 to 16.0 ns, and the count stood still at least 17.3 ns before every compare.
 ``done`` now rises about 2.37 us into ``top``, so the bench runs to 2.52
-us instead of 2.45 us to keep 15 pulse periods after it. ``top`` has not
-been run since, and the search times in the README were measured before
-this change and are 64 ns short.
+us instead of 2.45 us to keep 15 pulse periods after it. ``top`` then held
+its final code 1.729 us after reset release at tt and 2.290 us at ss and ff.
 
 Calibration logic flow
 ----------------------
@@ -594,8 +597,10 @@ The SDC has no clock group. OpenSTA drops a ``set_max_delay`` between
 clocks of an asynchronous group (``report_checks`` then finds no path), so
 the crossings are bounded by the max delays alone.
 
-The figures below come from ``signoff sim signoff/mautap.toml flow``, with
-OpenROAD 26Q2 and Yosys 0.69. The bench took 3 minutes on 2 cores.
+The figures below come from the ``flow`` bench in the CI run of
+``make check`` (``signoff run``), with OpenROAD 26Q2 and Yosys 0.69 and
+the target at 66. The bench took 4 minutes. The first runs, with the target
+at 65, gave 0.939 ns of setup slack and 0.082 ns of hold slack.
 
 .. list-table::
    :header-rows: 1
@@ -606,14 +611,14 @@ OpenROAD 26Q2 and Yosys 0.69. The bench took 3 minutes on 2 cores.
      - Printed
      - Row
    * - Setup slack (ns)
-     - 0.939
-     - 2.807
-     - 0.939
+     - 0.210
+     - 2.605
+     - 0.210
      - at least 0
    * - Hold slack (ns)
-     - 0.425
-     - 0.082
-     - 0.082
+     - 0.585
+     - 0.110
+     - 0.110
      - at least 0
    * - DRC and antenna violations
      -
@@ -626,9 +631,9 @@ OpenROAD 26Q2 and Yosys 0.69. The bench took 3 minutes on 2 cores.
      - 0.0017
      - printed
 
-The worst setup path is the ring counter's increment at the slow corner,
-and the worst hold is the removal check of the synchronised reset at a
-set flop at the fast corner. The power figure is taken at tt with the
+In the first runs the worst setup path was the ring counter's increment at
+the slow corner, and the worst hold the removal check of the synchronised
+reset at a set flop at the fast corner. The power figure is taken at tt with the
 gating cell's arc from ``CLK`` to ``GCLK`` disabled and no activity on
 ``GCLK``, no clock on ``ring_div`` (``cal`` has opened the ring) and static
 inputs. It is the gating cell's own power from the running reference, 1.65

@@ -50,7 +50,7 @@ listed in ``signoff/pending``.
        ``mt_dcell``, so its delay is a fixed fraction m of the unit delay.
      - ``dline`` ring run at tt, ss and ff; ``top`` at ss and ff
      - m is 1.14, 1.04 and 1.20 at tt, ss and ff on the extracted line.
-       The target count of ``mt_cal`` (65) assumes m = 1.14.
+       The target count of ``mt_cal`` (66) uses the ss value, m = 1.04.
    * - 4
      - A linear current DAC gives unequal steps, a code 8 far from 250 ps and
        no spare code at ss.
@@ -99,8 +99,8 @@ listed in ``signoff/pending``.
      - Shared devices are sized for about 1 to 2 % each. The bench also
        prints the spread of adjacent-tap differences, ungated.
      - ``mismatch`` at tt
-     - Met. sigma/mean 2.7 % (rise) and 2.2 % (fall) over 30 draws
-       (``signoff sim --samples 30``, extracted core).
+     - Met. sigma/mean 2.4 % (rise) and 2.1 % (fall) over 30 draws
+       (``signoff run``, extracted core).
    * - 9
      - The logic's power is missing from the power figure.
      - Low
@@ -245,7 +245,8 @@ listed in ``signoff/pending``.
        in ``top``, which moved its figures at tt by at most 1.3 ps.
      - CI time printed
      - ``top`` takes 39 to 40 minutes a corner with six simulations side by
-       side, over the 30 of the plan (listed as ``top_runtime``).
+       side and 48 to 57 minutes in CI, over the 30 of the plan. CI took 83
+       minutes on 8 cores (listed as ``top_runtime``).
    * - R14, R19, R20
      - The PMOS-starved stage was the flattest found, but its ss term needed
        a lever, and a starve device next to the output was worse.

@@ -68,16 +68,16 @@ with its source.
 | Code step, rise | | 13.0 ps | 15.9 ps | 10.7 ps | `dline` | |
 | Code nearest 250 ps without ripple, codes spare | at least 2 spare | 9, 6 | 12, 3 | 5, 5 | `dline` | met |
 | Tap span under ripple at that code, worse edge | at most 50 ps pp | 10.9 | 40.1 | 24.3 | `ripple` | met |
-| Tap delay mismatch, sigma / mean over 30 draws, rise / fall | at most 5 % | 2.7 / 2.2 % | | | `mismatch` | met |
+| Tap delay mismatch, sigma / mean over 30 draws, rise / fall | at most 5 % | 2.4 / 2.1 % | | | `mismatch` | met |
 | Sidelobe at the 95th percentile of 1000 draws, worse sample | at most -24 dBc | -25.65 | -25.99 | -25.36 | `model` | met; stretch -25.5 missed at ff |
 | Model span against transistors, worse edge and sample | at most 5 % | 1.30 | 2.00 | 1.40 | `model` | met |
 | Calibration logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` | met |
-| Logic flow: violations, setup and hold slack, worst of its slow and fast corners | 0, at least 0, at least 0 | 0, 0.939 ns, 0.082 ns | | | `flow` | met |
+| Logic flow: violations, setup and hold slack, worst of its slow and fast corners | 0, at least 0, at least 0 | 0, 0.210 ns, 0.110 ns | | | `flow` | met |
 | `mt_core` DRC errors, LVS | 0, match | 0, match | | | `signoff/mt_core.toml` | met |
 
 The mid-code error and the step are printed beside the rows and gate
-nothing. The mismatch figure comes from a run of the same delay line before
-the gate loads of `mt_pwc` were added. d_cosim draws no current, so the
+nothing. The mismatch and flow figures come from the CI run of this
+version. d_cosim draws no current, so the
 logic's power after `done` comes from its flow and is printed beside the
 average power. The average power at tt is above the plan's budget of 1.0 mW
 and under the row's 1.2 mW. Its split over the blocks was not measured. Four
@@ -137,10 +137,11 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` is the test command. The `top` bench takes 39 to 40 minutes a
-corner on one thread with six simulations side by side on 8 cores, and its
-three corners set the time of `make check`. A machine with 2 cores needs
-longer, because the three corners of `top` no longer run at once.
+`make check` is the test command. On 8 cores it took 83 minutes from a
+clean clone: the rows 57 minutes, set by the three corners of `top` (48 to
+57 minutes each while the other runs share the machine), and the planted
+faults 26 minutes after them. A machine with 2 cores needs longer, because
+the three corners of `top` no longer run at once.
 
 `make check` runs the pytest suite of the
 measurement code, builds the logic and the layout, runs `signoff run` on
