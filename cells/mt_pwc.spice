@@ -95,8 +95,8 @@ xdn7 VSS w7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd
 xdp7 VDD w7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.32 l=0.15 ad=0.3828 as=0.3828 pd=3.22 ps=3.22
 
 * trim load on each chain node
-* It lengthens the pulse by 0.2 unit delays at every corner, because the latch and the
-* mux's fast edge add a delay that does not scale with the trim and is shortest at ff.
+* It lengthens the pulse by 0.2 unit delays at ff, code 6, because the latch and the mux's
+* fast edge add a delay that does not scale with the trim and is shortest at ff.
 xtrr VSS rep VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xtr1 VSS w1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xtr2 VSS w2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
