@@ -12,6 +12,7 @@ vdd vdd 0 {vdd}
 .include include/line_fixture.spice
 
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(vdd)
+.option klu
 .tran 2p 20n 0 25p
 
 .control

@@ -18,6 +18,7 @@ vdd vdd 0 sin({vdd+dv} {ripple/2} 20meg 0 0 0)
 * takes it open, so the held run starts settled.
 xhold vbp vdd sky130_fd_pr__cap_mim_m3_1 w=500 l=500 m={hold_bias}
 
+.option klu
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(vdd) v(vbp)
 
 .include include/trim_search.spice

@@ -12,6 +12,7 @@ vdd vdd 0 {vdd}
 .include include/line_fixture.spice
 
 .save v(tap0) v(tap7) v(vdd)
+.option klu
 .tran 2p 18n 0 25p
 
 * open span over seven on the second pulse, as in the trim search

@@ -27,16 +27,18 @@ xcal clk rst_n ring_div code3 code2 code1 code0 cal mute done vdd 0 mt_cal_cosim
 
 .save v(rst_n) v(code3) v(code2) v(code1) v(code0) v(cal) v(mute) v(done) v(env) v(vdd) i(vdd)
 + v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7)
-* Twice the default relative tolerance, device bypass and a 50 ps step limit
-* shorten this 2.52 us run. The figures at tt moved by at most 1.3 ps against
-* the default tolerances and a 25 ps limit.
-.option reltol=2e-3 bypass=1
-.tran 5p 2.52u 0 50p
+* simulator setting, checked against a tight one by make top-reference
+.option klu reltol=1e-3 bypass=0
+.tran 5p 2.52u 0 25p
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+
+* The cosim bridges make ngspice lower trtol to 1 for the whole circuit, which
+* adds about 60 % to the time points. The default of 7 is put back.
+set xtrtol=7
 run
 wrdata top_logic.txt v(rst_n) v(vdd) v(code3) v(code2) v(code1) v(code0) v(cal) v(mute) v(done)
 wrdata top_shape.txt v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(env) v(vdd) i(vdd)

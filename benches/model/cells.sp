@@ -5,6 +5,8 @@
 * device as one 12 um finger and runs about 3 % faster than the drawn pair of
 * 6 um fingers, which the model's span must match.
 
+.option klu
+
 vdd vdd 0 {vdd}
 
 * chain input through 50 ohm, a kit buffer and one unmeasured cell

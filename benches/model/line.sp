@@ -6,6 +6,7 @@ vdd vdd 0 sin({vdd+dv} {ripple/2} 20meg 0 0 0)
 
 .include ../include/line_fixture.spice
 
+.option klu
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(vdd)
 
 .include ../include/trim_search.spice
