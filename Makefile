@@ -4,7 +4,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MT_CAL_TARGET ?=
 
-.PHONY: all logic sim layout model flow test signoff check crossed search-ends curves plots clean
+.PHONY: all logic sim layout model flow test signoff check check-cpu crossed search-ends top-reference ripple-terms curves plots clean
 
 all: logic
 
@@ -47,6 +47,10 @@ check: test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# the test command with the CPU time of every process recorded, by run folder
+check-cpu:
+	$(PYTHON) benches/cpu_record.py --out build/cpu/check.csv -- $(MAKE) check
+
 # crossings of the locked corners, run by hand and recorded in doc/design_notes.rst
 CROSSED := ss_high_supply ff_low_supply ss_passives_low ff_passives_high
 crossed: logic layout
@@ -58,6 +62,17 @@ crossed: logic layout
 # run by hand and recorded in doc/search_ends.rst
 search-ends: logic layout
 	$(PYTHON) benches/search_ends.py
+
+# top with its simulator setting and a tight reference at the corners given,
+# run by hand and recorded in doc/top_reference.rst
+CORNERS ?= tt,ss,ff
+top-reference: logic layout
+	$(PYTHON) benches/top_reference.py --corners $(CORNERS)
+
+# the ripple span's three terms at every corner, run by hand and recorded in
+# doc/ripple_terms.rst
+ripple-terms: logic layout
+	$(PYTHON) benches/ripple_terms.py --corners $(CORNERS)
 
 # the datasheet's delay curve, outside CI
 curves: logic layout

@@ -36,7 +36,7 @@ def stat(pid):
 def describe(pid):
     try:
         cwd = os.readlink(f"/proc/{pid}/cwd")
-        args = Path(f"/proc/{pid}/cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace").strip()
+        args = " ".join(Path(f"/proc/{pid}/cmdline").read_bytes().decode(errors="replace").split())
         comm = Path(f"/proc/{pid}/comm").read_text().strip()
     except OSError:
         return None
@@ -63,7 +63,7 @@ def record(command, interval):
                     inside.add(pid)
                     grew = True
         now = time.monotonic() - started
-        for pid in inside - {root.pid}:
+        for pid in inside:
             cpu = parents[pid][1]
             if pid not in seen:
                 info = describe(pid)

@@ -11,7 +11,8 @@ RIPPLE = 0.1
 RIPPLE_PERIOD = 50e-9
 PULSE_PERIOD = 8.013e-9
 AFTER = 5e-9
-RUNS = {
+ROW_RUN = {"rippled": "ripple.txt"}
+TERM_RUNS = {
     "rippled": "ripple.txt",
     "reference_held": "ripple_reference_held.txt",
     "bias_held": "ripple_bias_held.txt",
@@ -26,9 +27,10 @@ def spans_and_supply(waves, edge):
     return edges[:, -1] - edges[:, 0], supply
 
 
-def main():
+def main(terms):
+    runs = TERM_RUNS if terms else ROW_RUN
     sensitivity, swing, spread = {}, {}, {}
-    for run, name in RUNS.items():
+    for run, name in runs.items():
         waves = bench.load(name, ["time", "vdd", "vbp", *bench.TAPS])
         settled = waves["time"] > AFTER
         bench.emit(f"gate_ripple_{run}_mv", np.ptp((waves["vdd"] - waves["vbp"])[settled]) * 1e3)
@@ -47,18 +49,18 @@ def main():
     # worse edge, every block on the rippled supply
     bench.emit("span_pp_ps", max(spread["rippled", edge] for edge in EDGES) * 1e12)
 
-    # signed terms for 100 mV pp
+    # signed terms for 100 mV pp, from the runs with the reference and the bias held
+    if not terms:
+        return
     for edge in EDGES:
-        terms = supply_terms(*(swing[run, edge] for run in RUNS))
-        for term, value in terms.items():
+        for term, value in supply_terms(*(swing[run, edge] for run in runs)).items():
             bench.emit(f"term_{term}_{edge}_ps", value * 1e12)
-        terms = supply_terms(*(sensitivity[run, edge] for run in RUNS))
-        for term, value in terms.items():
+        for term, value in supply_terms(*(sensitivity[run, edge] for run in runs)).items():
             bench.emit(f"sensitivity_{term}_{edge}", value)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(terms="--terms" in sys.argv[1:])
     except WaveformError as error:
         sys.exit(f"ripple: {error}")

@@ -5,12 +5,15 @@ Usage: python3 benches/search_ends.py [--jobs N] [--corners tt,ss,ff] [--ends 0,
 
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from mautap.bench import read_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "search-ends"
@@ -21,7 +24,6 @@ LIMIT_US = 2.4
 # every count at code 15 keeps them all (counts run from about 40 to 110).
 TARGETS = {0: 20, 15: 200}
 FIGURES = ("final_code", "search_us", "unit_delay_ps", "pulse_width_ps", "env_sidelobe_dbc")
-LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def prepare(end):
@@ -35,15 +37,6 @@ def prepare(end):
     shutil.copytree(ROOT / "build" / "layout", tree / "build" / "layout")
     subprocess.run(["make", "-s", "logic", f"MT_CAL_TARGET={TARGETS[end]}"], cwd=tree, check=True)
     return tree
-
-
-def figures(post_log):
-    values = {}
-    for line in post_log.read_text().splitlines():
-        match = LINE.match(line)
-        if match:
-            values.setdefault(match.group(1), []).append(float(match.group(2)))
-    return values
 
 
 def remeasure(end, corner):
@@ -71,7 +64,7 @@ def run(end, corner, tree, simulate=True):
     elif (out / "spec" / "top" / corner).is_dir():
         remeasure(end, corner)
     post_log = out / "spec" / "top" / corner / "post.log"
-    values = figures(post_log) if post_log.exists() else {}
+    values = read_figures(post_log) if post_log.exists() else {}
     missing = [name for name in FIGURES if name not in values]
     if missing:
         tail = (log.read_text().strip().splitlines() if log.exists() else [])[-1:] or ["no output"]

@@ -36,3 +36,16 @@ def emit(name, value, digits=6):
     if not math.isfinite(value):
         raise WaveformError(f"{name} is not a finite number ({value})")
     print(f"{name} = {value:.{digits}g}")
+
+
+def read_figures(path):
+    """Every 'name = value' line of a post script's log, as lists of values in printed order."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            try:
+                values.setdefault(words[0], []).append(float(words[2]))
+            except ValueError:
+                continue
+    return values
