@@ -191,9 +191,10 @@ loads (marked "extracted core"). ``top`` is the whole IP from reset with
 ``mt_cal`` in d_cosim. Model figures come from ``mautap/model.py``, fed by
 the ``model`` bench's own block simulations at the same corner. Min and max
 are taken over the three corners, with the corner in parentheses, and typ
-is tt. The ``top``, ``dline``, ``ripple`` and ``model`` figures come from
-runs of the design as it stands, and the mismatch and flow figures from
-the CI run of ``make check``, where every other figure came out the same.
+is tt. The ``top``, ``dline``, ``ripple``, ``iref`` and ``model`` figures
+come from runs of the design as it stands, and the mismatch and flow
+figures from the CI run of ``make check``, where every other figure came
+out the same.
 On the rising edge the steps between adjacent codes are 11.5 to 13.7 ps at
 tt and 13.5 to 16.6 ps at ss. At ff they are uneven, 5.0 to 16.4 ps, but
 the delay still falls at every code (``sweep``, extracted core).
@@ -321,6 +322,27 @@ the delay still falls at every code (``sweep``, extracted core).
      - ps pp
      - at most 50
      - ``ripple``, extracted core
+   * - Reference current into the DAC at code 8
+     - 36.5 (ss)
+     - 44.2
+     - 54.7 (ff)
+     - uA
+     -
+     - ``iref``, extracted core
+   * - Reference supply exponent d ln I / d ln VDD, static (1 kHz)
+     - 0.796 (tt)
+     - 0.796
+     - 0.817 (ss)
+     -
+     -
+     - ``iref``, extracted core
+   * - Reference supply gain d ln I / d ln VDD at 20 MHz
+     - 0.0148 (ff)
+     - 0.0166
+     - 0.0269 (ss)
+     -
+     - at most 0.1
+     - ``iref``, extracted core
    * - Tap delay mismatch, sigma / mean over 30 draws, rise / fall
      -
      - 2.4 / 2.1

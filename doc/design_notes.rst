@@ -267,6 +267,60 @@ filter capacitors in a first version took 1.4 to 2.5 us to charge, and a
 copy device near weak inversion broke the overdrive rule. The reference's
 term in ``ripple`` is under 1 ps at every corner.
 
+Reference gain row
+------------------
+
+The row ``reference_gain`` holds the reference's supply gain at 20 MHz,
+d ln I / d ln VDD, to at most 0.1. The ``iref`` bench feeds the DAC's diode
+input in the extracted core (code 8, line at rest) from ``mt_iref``, reads
+the current through a zero-volt source and puts the AC stimulus on the
+reference's own supply. The core's supply is clean, so the figure is the
+reference's alone. A corner takes about 6 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current (uA)
+     - Static exponent (1 kHz)
+     - Gain at 20 MHz
+     - Phase at 20 MHz (deg)
+     - Gain at 20 MHz, ``iref_filter_to_vss``
+   * - tt
+     - 44.19
+     - 0.796
+     - 0.0166
+     - +46.4
+     - 3.42
+   * - ss
+     - 36.47
+     - 0.817
+     - 0.0269
+     - +15.4
+     - 4.16
+   * - ff
+     - 54.71
+     - 0.796
+     - 0.0148
+     - +79.6
+     - 2.94
+
+At tt a DC sweep of the reference's supply by 10 mV either side gave a
+static exponent of 0.7960, and a transient with 10 mV of 20 MHz ripple gave
+a gain of 0.01660, both as in the table (scratch). The fault leaves the
+current and the static exponent unchanged.
+
+The limit follows from the span at ss. The 4 pF bypass on ``vbp`` passes
+0.33, 0.35 and 0.32 of the reference current's 20 MHz ripple on to the
+starve current at tt, ss and ff (``v(vbp)`` at 20 MHz against 1 kHz in the
+same bench, scratch), about 90 degrees late. Near the trimmed code the unit
+delay goes about as I^-0.5 at ss and I^-0.6 at tt (code steps and range
+in ``dline``).
+A gain of 0.1 then moves the 1750 ps span at ss by about 2 ps pp under
+100 mV pp of ripple, a fifth of the 9.9 ps that the ripple row leaves there.
+The same chain gives about 69 ps pp for the fault's gain at tt, against the
+72.7 ps pp that ``ripple`` measured with it.
+
 Pulse width with the PMOS-starved mux
 -------------------------------------
 
@@ -853,7 +907,14 @@ With it, the model bench at tt gave +0.056 and +0.080 on the rising edge for
 the two samples, against -0.007 and -0.030 without it, and ``ripple`` at tt
 gave 72.7 ps pp, which fails the ripple row. The sidelobe percentile was
 -25.65 to -25.73 dBc with and without it, because ripple scales all stages
-together.
+together. A rerun of the model bench at tt with the current design gave the
+same figures, and on the falling edge -0.053 and -0.069 with the fault
+against -0.049 and -0.019 without it. The model takes only the part of the
+span's response in phase with the supply, and with the fault the starve
+current's ripple lags the supply by about 100 degrees (estimated from the
+``iref`` bench), so the model's sensitivity moves by less than a fifth of
+the term's size. The fault is caught by ``reference_gain`` (see "Reference
+gain row").
 
 Schematic delay cell faster than the drawn one
 ----------------------------------------------

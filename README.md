@@ -68,6 +68,7 @@ with its source.
 | Code step, rise | | 13.0 ps | 15.9 ps | 10.7 ps | `dline` | |
 | Code nearest 250 ps without ripple, codes spare | at least 2 spare | 9, 6 | 12, 3 | 5, 5 | `dline` | met |
 | Tap span under ripple at that code, worse edge | at most 50 ps pp | 10.9 | 40.1 | 24.3 | `ripple` | met |
+| Reference supply gain at 20 MHz, d ln I / d ln VDD, into the DAC | at most 0.1 | 0.017 | 0.027 | 0.015 | `iref` | met |
 | Tap delay mismatch, sigma / mean over 30 draws, rise / fall | at most 5 % | 2.4 / 2.1 % | | | `mismatch` | met |
 | Sidelobe at the 95th percentile of 1000 draws, worse sample | at most -24 dBc | -25.65 | -25.99 | -25.36 | `model` | met; stretch -25.5 missed at ff |
 | Model span against transistors, worse edge and sample | at most 5 % | 1.30 | 2.00 | 1.40 | `model` | met |
@@ -172,7 +173,7 @@ and it must make the named row or check fail.
 | Fault | Slip | Caught by |
 |---|---|---|
 | `iref_resistor_half_length` | the resistor of `mt_iref`'s diode branch at half its length | `code_range` (`dline`) |
-| `iref_filter_to_vss` | `mt_iref`'s output gate filter drawn as an NMOS capacitor to VSS, which moves the supply sensitivity that the model takes | `ripple_span` (`ripple`) |
+| `iref_filter_to_vss` | `mt_iref`'s output gate filter drawn as an NMOS capacitor to VSS, which moves the supply sensitivity that the model takes | `reference_gain` (`iref`) |
 | `dac_cascode_gate` | the fixed DAC units' cascode gates given the wrong net in the layout script | LVS (`signoff/mt_core.toml`) |
 | `search_direction` | the search clears a bit when the count is below the target | `logic_bench` (`logic`) |
 
