@@ -314,12 +314,11 @@ The limit follows from the span at ss. The 4 pF bypass on ``vbp`` passes
 0.33, 0.35 and 0.32 of the reference current's 20 MHz ripple on to the
 starve current at tt, ss and ff (``v(vbp)`` at 20 MHz against 1 kHz in the
 same bench, scratch), about 90 degrees late. Near the trimmed code the unit
-delay goes about as I^-0.5 at ss and I^-0.6 at tt (code steps and range
-in ``dline``).
-A gain of 0.1 then moves the 1750 ps span at ss by about 2 ps pp under
-100 mV pp of ripple, a fifth of the 9.9 ps that the ripple row leaves there.
-The same chain gives about 69 ps pp for the fault's gain at tt, against the
-72.7 ps pp that ``ripple`` measured with it.
+delay goes about as I^-0.5 at ss and I^-0.6 at tt (code steps and range in
+``dline``). A gain of 0.1 then moves the 1750 ps span at ss by about 2 ps pp
+under 100 mV pp of ripple, a fifth of the 9.9 ps that the ripple row leaves
+there. The same chain gives about 69 ps pp for the fault's gain at tt,
+against the 72.7 ps pp that ``ripple`` measured with it.
 
 Pulse width with the PMOS-starved mux
 -------------------------------------
