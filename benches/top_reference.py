@@ -98,7 +98,11 @@ def cpu_minutes(out):
 
 
 def ring_windows(folder):
-    """Ring period in each 100 ns window from reset release that lies wholly inside one code of the search."""
+    """Ring period in each 100 ns window from reset release that lies wholly inside one code of the search.
+
+    Each window is (start, code, period, settled), where settled means that the
+    window before it held the same code, so the bias has had 100 ns to settle.
+    """
     logic = read_wrdata(folder / "top_logic.txt")
     shape = read_wrdata(folder / "top_shape.txt", ["time", "xdut.tap0"])
     level = bench.mid_level(logic)
@@ -108,14 +112,15 @@ def ring_windows(folder):
     release = crossings(time, logic["rst_n"], level, "rise")[0]
     rises = crossings(shape["time"], shape["xdut.tap0"], level, "rise")
     periods = []
-    start = release
+    start, before = release, None
     while start + WINDOW <= time[-1]:
         inside = (time >= start) & (time <= start + WINDOW)
         steady = np.all(logic["cal"][inside] > level) and np.ptp(code[inside]) == 0
         edges = rises[(rises >= start) & (rises < start + WINDOW)]
+        held = int(code[inside][0]) if steady else None
         if steady and len(edges) > 2:
-            periods.append((start, int(code[inside][0]), float(np.mean(np.diff(edges)))))
-        start += WINDOW
+            periods.append((start, held, float(np.mean(np.diff(edges))), held == before))
+        start, before = start + WINDOW, held
     return periods
 
 
@@ -148,9 +153,9 @@ def compare(result):
 
 
 def ring_summary(result):
-    ours = {start: (code, period) for start, code, period in result["signoff_ring"]}
-    theirs = {start: (code, period) for start, code, period in result["reference_ring"]}
-    shared = sorted(set(ours) & set(theirs))
+    ours = {start: rest for start, *rest in result["signoff_ring"]}
+    theirs = {start: rest for start, *rest in result["reference_ring"]}
+    shared = sorted(start for start in set(ours) & set(theirs) if ours[start][0] == theirs[start][0])
     if not shared:
         return None
     gaps = [abs(ours[start][1] - theirs[start][1]) / theirs[start][1] * 100 for start in shared]
@@ -158,7 +163,9 @@ def ring_summary(result):
     for setting, periods in (("signoff", ours), ("reference", theirs)):
         by_code = {}
         for start in shared:
-            by_code.setdefault(periods[start][0], []).append(periods[start][1])
+            code, period, settled = periods[start]
+            if settled:
+                by_code.setdefault(code, []).append(period)
         wander[setting] = max((np.ptp(values) / np.mean(values) * 100 for values in by_code.values()), default=0.0)
     return len(shared), max(gaps), wander
 
@@ -180,7 +187,8 @@ def record(results, command):
         "of the project. Figures are from the transistors, with ``mt_core`` extracted",
         "and the other blocks as schematics. The ring period is the mean tap0 period",
         "in each 100 ns window from reset release that lies inside one code of the",
-        "search. Wander is the largest spread of those periods within one code.",
+        "search. Wander is the largest spread of those periods within one code,",
+        "leaving out the first window of each code, in which the bias still settles.",
         f"Command: ``{command}``.",
         "",
     ]

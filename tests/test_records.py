@@ -65,11 +65,13 @@ def ring_run(folder, first, second, change=600e-9):
 def test_ring_windows_follow_the_code(tmp_path, first, second):
     ring_run(tmp_path, first, second)
     windows = top_reference.ring_windows(tmp_path)
-    starts = [start for start, _, _ in windows]
+    starts = [start for start, *_ in windows]
     assert starts == pytest.approx([50e-9, 150e-9, 250e-9, 350e-9, 450e-9, 650e-9, 750e-9, 850e-9, 950e-9], abs=0.1e-9)
-    for start, code, period in windows:
+    for start, code, period, settled in windows:
         assert code == (9 if start < 600e-9 else 13)
         assert period == pytest.approx(first if start < 600e-9 else second, rel=1e-3)
+        first_of_its_code = min(abs(start - 50e-9), abs(start - 650e-9)) < 0.1e-9
+        assert settled != first_of_its_code
 
 
 def test_ring_windows_fail_without_the_logic(tmp_path):
