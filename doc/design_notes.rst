@@ -698,9 +698,9 @@ thread, and reads nothing from another bench.
    * - Input
      - Simulation
    * - Trimmed code, stage delays on each edge, chip pulse width at ``tap0``
-     - ``line``: the line fixture of ``dline`` with the extracted core, the
-       search of ``trim_search.spice``, then 20 ns at the code found without
-       ripple (pulses after 3 ns)
+     - ``line``: the line fixture of ``dline`` with the extracted core and
+       the search of ``trim_search.spice``, whose own 17 ns trial at the code
+       found is measured (pulses after 3 ns, no ripple)
    * - Span sensitivity on each edge, pulse-width sensitivity
      - ``line``: 62 ns at that code with 100 mV pp at 20 MHz on VDD, at least
        six pulses after 5 ns, about one ripple period, as a least-squares

@@ -4,6 +4,8 @@
 * on the second pulse as in dline because the first one carries the start-up.
 * Delay falls as the code rises, so the binary search ends on the last code
 * at or above 250 ps and the code above it is the only other candidate.
+* A trial ends at 17 ns, about 1.2 ns after the second pulse leaves tap7 at
+* the slowest trial seen (ss, code 8). The third pulse starts at 18 ns.
 .control
 let search_target = 250p
 let search_delays = vector(16) * 0 - 1
@@ -23,7 +25,7 @@ repeat 6
     alterparam bit1=$&search_bit1
     alterparam bit0=$&search_bit0
     reset
-    tran 2p 18n 0 25p
+    tran 2p 17n 0 25p
 
     * a failed meas keeps the old value, so each starts from -1
     let search_level = mean(v(vdd)) / 2
@@ -31,6 +33,11 @@ repeat 6
     let search_fall = -1
     meas tran search_rise trig v(tap0) val=$&search_level rise=2 targ v(tap7) val=$&search_level rise=2
     meas tran search_fall trig v(tap0) val=$&search_level fall=2 targ v(tap7) val=$&search_level fall=2
+
+    * trial waveforms, for a bench that lists its vectors in search_waves
+    if $?search_waves
+      wrdata trim_search_{$&search_trial}.txt $search_waves
+    end
 
     if search_rise <= 0 | search_fall <= 0
       let search_failed = 1

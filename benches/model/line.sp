@@ -9,18 +9,18 @@ vdd vdd 0 sin({vdd+dv} {ripple/2} 20meg 0 0 0)
 .option klu
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(vdd)
 
-.include ../include/trim_search.spice
-
+* the taps at the trimmed code are read from the search's own trial at that code
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-print trim_code
+set search_waves = ( v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(vdd) )
+.endc
 
-* taps at the trimmed code
-reset
-tran 2p 20n 0 25p
-wrdata model_taps.txt v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(vdd)
+.include ../include/trim_search.spice
+
+.control
+print trim_code
 
 * one ripple period after 5 ns, with a pulse every 8 ns
 alterparam ripple=0.1

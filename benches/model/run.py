@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -62,8 +63,13 @@ def kit_cells(env, names):
     return "\n\n".join(found) + "\n"
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def simulate(env, name, parts, folder):
-    """Run one deck on one thread; returns its log and the seconds it took. Any ngspice error raises."""
+    """Run one deck on one thread; returns its log and the CPU seconds it took. Any ngspice error raises."""
     deck = folder / f"{name}.sp"
     lines = [
         f"* model bench, {name} at {env['SIGNOFF_CORNER']}",
@@ -75,13 +81,13 @@ def simulate(env, name, parts, folder):
     ]
     deck.write_text("\n".join(lines) + "\n")
     log = folder / f"{name}.log"
-    started = time.monotonic()
+    started = child_cpu()
     with log.open("w") as output:
         done = subprocess.run(
             ["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
             env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)),
         )
-    seconds = time.monotonic() - started
+    seconds = child_cpu() - started
     text = log.read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line)]
     if done.returncode != 0 or errors:
@@ -176,8 +182,8 @@ def tap_wire_cap(core, taps):
 
 # line: trim, taps and supply
 
-def line_figures(folder):
-    taps = read_wrdata(folder / "model_taps.txt")
+def line_figures(folder, code):
+    taps = read_wrdata(folder / f"trim_search_{code}.txt")
     level = bench.mid_level(taps)
     delays = {edge: np.mean(tap_delays(taps["time"], bench.taps(taps), level, edge, after=TAPS_AFTER), axis=0)
               for edge in EDGES}
@@ -233,7 +239,7 @@ def chain_parts(caps):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
-        "tran 2p 18n 0 25p",
+        "tran 2p 17n 0 25p",
         f"wrdata model_cells.txt {probes}",
         ".endc",
     ]
@@ -335,7 +341,7 @@ def main():
     # line at the corner: own trim search, taps, supply sensitivity
     text, line_seconds = simulate(env, "line", [f".include {HERE / 'line.sp'}"], folder)
     code = int(round(printed(text, "trim_code")))
-    delays, width, sensitivity, width_sensitivity = line_figures(folder)
+    delays, width, sensitivity, width_sensitivity = line_figures(folder, code)
 
     # separate cells and one summer unit at the trimmed bias
     bias = [code_parameters(code), f".include {folder / 'drawn_cell.spice'}", f".include {HERE / 'bias.spice'}"]
@@ -349,7 +355,7 @@ def main():
     jitter = noise / slope
 
     # model
-    started = time.monotonic()
+    started = time.process_time()
     sigma = {edge: float(np.std(stage_delays[edge], ddof=1) / np.mean(stage_delays[edge])) for edge in EDGES}
     correlation = float(np.corrcoef(stage_delays["rise"], stage_delays["fall"])[0, 1])
     inputs = model.ModelInputs(
@@ -361,7 +367,7 @@ def main():
     )
     nominal = model.sidelobe(inputs)[0]
     percentile = model.sidelobe_percentile(inputs)
-    model_seconds = time.monotonic() - started
+    model_seconds = time.process_time() - started
 
     bench.emit("sidelobe_p95_dbc", percentile)
     for edge, line_span in zip(EDGES, inputs.span()):
@@ -396,7 +402,7 @@ def main():
     bench.emit("jitter_rms_fs", jitter * 1e15)
     for step, seconds in (("line", line_seconds), ("cells", cells_seconds), ("noise", noise_seconds),
                           ("model", model_seconds)):
-        bench.emit(f"runtime_{step}_s", seconds)
+        bench.emit(f"cpu_{step}_s", seconds)
 
 
 if __name__ == "__main__":
