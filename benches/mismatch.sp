@@ -13,7 +13,8 @@ vdd vdd 0 {vdd}
 
 .save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(vdd)
 .option klu
-.tran 2p 20n 0 25p
+* the second pulse is measured, and it leaves tap7 by 15 ns
+.tran 2p 17n 0 25p
 
 .control
 set wr_singlescale
