@@ -36,9 +36,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* The cosim bridges make ngspice lower trtol to 1 for the whole circuit, which
-* adds about 60 % to the time points. The default of 7 is put back.
-set xtrtol=7
+* The cosim bridges make ngspice lower trtol to 1 for the whole circuit, and it
+* stays there. Putting back 7 with xtrtol saved a fifth of the run but moved the
+* worst unit delay by 1.9 ps and the chip pulse by 6 ps against the reference.
 run
 wrdata top_logic.txt v(rst_n) v(vdd) v(code3) v(code2) v(code1) v(code0) v(cal) v(mute) v(done)
 wrdata top_shape.txt v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7) v(env) v(vdd) i(vdd)

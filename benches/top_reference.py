@@ -54,14 +54,14 @@ LABELS = {
 def reference_deck(text):
     """The top deck with the reference setting in place of the sign-off's."""
     rules = (
-        (r"^\.option .*$", ".option reltol=1e-3 bypass=0"),
-        (r"^(\.tran \S+ \S+ 0) \S+$", r"\1 25p"),
-        (r"^set xtrtol=\S+\n", ""),
+        (r"^\.option .*$", ".option reltol=1e-3 bypass=0", (1,)),
+        (r"^(\.tran \S+ \S+ 0) \S+$", r"\1 25p", (1,)),
+        (r"^set xtrtol=\S+\n", "", (0, 1)),
     )
-    for pattern, replacement in rules:
+    for pattern, replacement, allowed in rules:
         text, count = re.subn(pattern, replacement, text, flags=re.M)
-        if count != 1:
-            raise SystemExit(f"top_reference: {pattern!r} matched {count} lines of benches/top.sp, not one")
+        if count not in allowed:
+            raise SystemExit(f"top_reference: {pattern!r} matched {count} lines of benches/top.sp")
     return text
 
 

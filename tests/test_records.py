@@ -31,12 +31,19 @@ def test_reference_deck_swaps_every_setting():
     assert "klu" not in deck and "xtrtol" not in deck and "35p" not in deck
 
 
-@pytest.mark.parametrize("line", [".option klu reltol=1e-3 bypass=0\n", "set xtrtol=7\n", ".tran 5p 2.52u 0 35p\n"])
+@pytest.mark.parametrize("line", [".option klu reltol=1e-3 bypass=0\n", ".tran 5p 2.52u 0 35p\n"])
 def test_reference_deck_needs_each_setting_once(line):
     with pytest.raises(SystemExit):
         top_reference.reference_deck(DECK.replace(line, ""))
     with pytest.raises(SystemExit):
         top_reference.reference_deck(DECK + line)
+
+
+def test_reference_deck_takes_a_deck_without_xtrtol():
+    deck = top_reference.reference_deck(DECK.replace("set xtrtol=7\n", ""))
+    assert ".option reltol=1e-3 bypass=0\n" in deck and "xtrtol" not in deck
+    with pytest.raises(SystemExit):
+        top_reference.reference_deck(DECK + "set xtrtol=7\n")
 
 
 # ring period in windows
