@@ -1,6 +1,7 @@
 """Run a command and record the CPU time of every process under it, grouped by run folder.
 
 Usage: python3 benches/cpu_record.py --out build/cpu/ci.csv [--interval 1] -- bash .ci/run
+       python3 benches/cpu_record.py --table build/cpu/ci.csv
 
 Each process is read from /proc once a second until it ends, so a process
 loses at most its last second, and one shorter than a second can be missed.
@@ -87,15 +88,46 @@ def run_key(row):
     return f"{tool}: {match.group(1) if match else Path(row['cwd']).name}"
 
 
+def bench_key(key):
+    """The bench, configuration and fault that a run folder belongs to, for the table by bench."""
+    match = re.match(r"signoff/([^/]+)/(?:faults/([^/]+)/run/)?spec/([^/]+)/", key + "/")
+    if match:
+        config, fault, bench = match.groups()
+        return f"{config}: {bench}" + (f", fault {fault}" if fault else "")
+    return key
+
+
+def table(path):
+    """CPU minutes and run count by bench, from a recorded CSV."""
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"cpu_record: {path} holds no process")
+    runs = defaultdict(float)
+    for row in rows:
+        runs[run_key({**row, "cpu_s": float(row["cpu_s"])})] += float(row["cpu_s"])
+    benches = defaultdict(lambda: [0.0, 0])
+    for key, cpu in runs.items():
+        benches[bench_key(key)][0] += cpu
+        benches[bench_key(key)][1] += 1
+    for key, (cpu, count) in sorted(benches.items(), key=lambda item: -item[1][0]):
+        print(f"{cpu / 60:9.2f} min  {count:3d} runs  {key}")
+    print(f"{sum(runs.values()) / 60:9.2f} min  in all")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--out", type=Path, help="the CSV to record into")
+    parser.add_argument("--table", type=Path, help="print a recorded CSV by bench, and run nothing")
     parser.add_argument("--interval", type=float, default=1.0)
     parser.add_argument("command", nargs=argparse.REMAINDER)
     args = parser.parse_args()
+    if args.table:
+        return table(args.table)
     command = args.command[1:] if args.command[:1] == ["--"] else args.command
-    if not command:
-        parser.error("no command given")
+    if not command or not args.out:
+        parser.error("give --out and a command, or --table")
 
     status, seen, wall, usage = record(command, args.interval)
     args.out.parent.mkdir(parents=True, exist_ok=True)

@@ -126,3 +126,21 @@ def test_cpu_record_passes_on_the_exit_status(tmp_path):
 
 def test_cpu_record_needs_a_command(tmp_path):
     assert record(tmp_path).returncode != 0
+
+
+def test_cpu_table_groups_runs_by_bench(tmp_path):
+    path = tmp_path / "cpu.csv"
+    rows = [
+        ("1", "ngspice", "600", "/c/build/signoff/mautap/spec/top/tt"),
+        ("2", "ngspice", "540", "/c/build/signoff/mautap/spec/top/ss"),
+        ("3", "ngspice", "120", "/c/build/signoff/mautap/faults/slip/run/spec/ripple/ff"),
+        ("4", "magic", "6", "/c/build/signoff/mt_core/drc"),
+    ]
+    path.write_text("pid,comm,start_s,end_s,cpu_s,cwd,args\n"
+                    + "".join(f"{pid},{comm},0,1,{cpu},{cwd},x\n" for pid, comm, cpu, cwd in rows))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "cpu_record.py"), "--table", str(path)],
+                          capture_output=True, text=True)
+    lines = done.stdout.splitlines()
+    assert lines[0].split() == ["19.00", "min", "2", "runs", "mautap:", "top"]
+    assert lines[1].split()[:4] == ["2.00", "min", "1", "runs"] and lines[1].endswith("mautap: ripple, fault slip")
+    assert lines[-1].split() == ["21.10", "min", "in", "all"]
