@@ -72,9 +72,10 @@ def ring_run(folder, first, second, change=600e-9):
 def test_ring_windows_follow_the_code(tmp_path, first, second):
     ring_run(tmp_path, first, second)
     windows = top_reference.ring_windows(tmp_path)
-    starts = [start for start, *_ in windows]
+    assert [index for index, *_ in windows] == [0, 1, 2, 3, 4, 6, 7, 8, 9]
+    starts = [start for _, start, *_ in windows]
     assert starts == pytest.approx([50e-9, 150e-9, 250e-9, 350e-9, 450e-9, 650e-9, 750e-9, 850e-9, 950e-9], abs=0.1e-9)
-    for start, code, period, settled in windows:
+    for _, start, code, period, settled in windows:
         assert code == (9 if start < 600e-9 else 13)
         assert period == pytest.approx(first if start < 600e-9 else second, rel=1e-3)
         first_of_its_code = min(abs(start - 50e-9), abs(start - 650e-9)) < 0.1e-9
