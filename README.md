@@ -90,17 +90,19 @@ results are recorded in "Search from the ends of the code range".
 
 `dline` and `ripple` each find the code nearest 250 ps in their own runs
 without ripple, by a binary search on the bits and a check of the next code.
-`ripple` holds that code and repeats its run twice, first with the reference
-on a clean supply and then also with the starve gate held to the supply by a
-capacitor. The differences split the span's response into three signed
-terms. Each term is given below as the fitted span change for 100 mV pp and
-as d ln span / d ln VDD at 20 MHz, rise / fall (extracted core).
+`make ripple-terms` runs `ripple_terms`, which holds that code and repeats
+the rippled run twice, first with the reference on a clean supply and then
+also with the starve gate held to the supply by a capacitor. The differences
+split the span's response into three signed terms. Each term is given below
+as the fitted span change for 100 mV pp and as d ln span / d ln VDD at
+20 MHz, rise / fall (extracted core, from the record "Terms of the tap span
+under supply ripple").
 
 | Term | tt, code 9 | ss, code 12 | ff, code 5 |
 |---|---|---|---|
-| Reference | +0.4 / +0.3 ps, +0.005 / +0.003 | +0.0 / -0.0 ps, +0.000 / -0.000 | -0.4 / -0.2 ps, -0.005 / -0.003 |
-| DAC and mirror | -5.6 / -4.3 ps, -0.06 / -0.04 | -3.1 / -3.4 ps, -0.03 / -0.03 | -6.0 / -6.3 ps, -0.07 / -0.07 |
-| Stages | +3.5 / -1.0 ps, +0.04 / -0.01 | -30.7 / -34.5 ps, -0.29 / -0.33 | +24.6 / +24.4 ps, +0.28 / +0.26 |
+| Reference | +0.4 / +0.3 ps, +0.005 / +0.003 | +0.0 / -0.0 ps, +0.000 / -0.000 | -0.4 / -1.1 ps, -0.004 / -0.012 |
+| DAC and mirror | -5.3 / -4.8 ps, -0.056 / -0.049 | -3.1 / -3.4 ps, -0.031 / -0.033 | -5.1 / -5.6 ps, -0.055 / -0.058 |
+| Stages | +3.2 / -0.6 ps, +0.034 / -0.006 | -30.7 / -34.5 ps, -0.291 / -0.327 | +24.1 / +24.3 ps, +0.270 / +0.260 |
 
 The full list of open items is `signoff/pending`, which CI prints.
 
@@ -164,6 +166,9 @@ LVS, its extraction and the ripple row on the extracted netlist. CI runs
 | `make search-ends` | runs `top` at every corner with the search forced to code 0 and to code 15, outside CI, and writes the record `doc/search_ends.rst` |
 | `make curves` | runs the `sweep` bench (unit delay at every code) at every corner into `build/curves`, outside CI |
 | `make plots` | draws the datasheet's curves from `build/curves` and the last `make check` run into `doc/` |
+| `make top-reference` | runs `top` with its own simulator setting and with a tight reference setting at the corners in `CORNERS` (default `tt,ss,ff`), outside CI, and writes the record `doc/top_reference.rst` |
+| `make ripple-terms` | runs `ripple_terms` (`signoff/terms/`) at the corners in `CORNERS`, outside CI, and writes the record `doc/ripple_terms.rst` |
+| `make check-cpu` | runs `make check` with the CPU time of every process recorded into `build/cpu/check.csv`; `python3 benches/cpu_record.py --table build/cpu/check.csv` prints it by bench |
 
 ## Planted faults
 
