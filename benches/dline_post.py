@@ -6,6 +6,8 @@ from mautap import bench
 from mautap.waveform import WaveformError, crossings, pulse_widths, unit_delays
 
 NOMINAL = 250e-12
+# trim search, four to six codes, then the six runs of the deck
+OPERATING_POINTS = 10
 
 
 def unit_delay(name, edge):
@@ -15,6 +17,8 @@ def unit_delay(name, edge):
 
 
 def main():
+    bench.check_operating_points(least=OPERATING_POINTS)
+
     delays = {}
     for code in ("code0", "code8", "code15", "code8_high", "code8_low"):
         for edge in ("rise", "fall"):

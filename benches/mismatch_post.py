@@ -13,6 +13,8 @@ SECOND_PULSE = 10e-9
 
 
 def main():
+    bench.check_operating_points()
+
     waves = bench.load("mismatch.txt")
     level = bench.mid_level(waves)
     for edge in ("rise", "fall"):

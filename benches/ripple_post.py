@@ -29,6 +29,10 @@ def spans_and_supply(waves, edge):
 
 def main(terms):
     runs = TERM_RUNS if terms else ROW_RUN
+
+    # the trim search's four to six runs, then the deck's own
+    bench.check_operating_points(least=4 + len(runs))
+
     sensitivity, swing, spread = {}, {}, {}
     for run, name in runs.items():
         waves = bench.load(name, ["time", "vdd", "vbp", *bench.TAPS])

@@ -25,6 +25,29 @@ xdut pin mute cal code3 code2 code1 code0 env ring_div vdd 0 mautap
 cenv env 0 200f
 xcal clk rst_n ring_div code3 code2 code1 code0 cal mute done vdd 0 mt_cal_cosim
 
+* start: reset asserted, pulse low, ring open, the line at rest
+* Each value is only a first guess for Newton's method, so the operating point is
+* still that of the circuit. The bridges hold the logic's outputs low in it, so
+* the code is 0 and mute is low until the logic's first event.
+.nodeset v(xdut.xpwc.in_b)={vdd} v(xdut.xpwc.in_d)=0 v(xdut.xpwc.e1)={vdd} v(xdut.xpwc.e2)=0 v(xdut.xpwc.e3)={vdd}
+.nodeset v(xdut.xpwc.mute_n)={vdd} v(xdut.xpwc.set_n)={vdd} v(xdut.xpwc.q)=0 v(xdut.pw_n)={vdd} v(xdut.xpwc.reset_n)={vdd}
+.nodeset v(xdut.xpwc.rep)=0 v(xdut.xpwc.w1)=0 v(xdut.xpwc.w2)=0 v(xdut.xpwc.w3)=0 v(xdut.xpwc.w4)=0 v(xdut.xpwc.w5)=0
+.nodeset v(xdut.xpwc.w6)=0 v(xdut.xpwc.w7)=0 v(xdut.xcore.cal_n)={vdd}
+.nodeset v(xdut.tap0)=0 v(xdut.tap1)=0 v(xdut.tap2)=0 v(xdut.tap3)=0 v(xdut.tap4)=0 v(xdut.tap5)=0 v(xdut.tap6)=0 v(xdut.tap7)=0
+.nodeset v(xdut.xsum.unmute)={vdd} v(xdut.xsum.tap0_b)={vdd} v(xdut.xsum.tap1_b)={vdd} v(xdut.xsum.tap2_b)={vdd}
+.nodeset v(xdut.xsum.tap3_b)={vdd} v(xdut.xsum.tap4_b)={vdd} v(xdut.xsum.tap5_b)={vdd} v(xdut.xsum.tap6_b)={vdd}
+.nodeset v(xdut.xsum.tap7_b)={vdd} v(xdut.xsum.busy_low)=0 v(xdut.xsum.busy_high)=0 v(xdut.xsum.idle)={vdd}
+.nodeset v(xdut.xsum.hold0)=0 v(xdut.xsum.hold1)={vdd} v(xdut.xsum.hold)=0 v(xdut.xsum.rest)={vdd} v(xdut.xsum.rest_b)=0
+.nodeset v(xdut.xdiv.en_b)={vdd} v(xdut.xdiv.clock_n)={vdd} v(xdut.xdiv.clock)=0 v(xdut.xdiv.clock_b)={vdd}
+.nodeset v(xdut.xdiv.master)={vdd} v(xdut.xdiv.master_b)=0 v(xdut.xdiv.slave)={vdd} v(xdut.xdiv.q)=0
+.nodeset v(xdut.xdiv.q_b)={vdd} v(ring_div)=0
+
+* inner nodes of the disabled muxes, between two devices that are off
+.nodeset v(xdut.xpwc.xrepoff.in)=0 v(xdut.xcore.xcalmux_in)=0
+
+* bias, one diode drop from its rail
+.nodeset v(xdut.vbn)=0.75 v(xdut.vbp)={vdd-0.95}
+
 .save v(rst_n) v(code3) v(code2) v(code1) v(code0) v(cal) v(mute) v(done) v(env) v(vdd) i(vdd)
 + v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7)
 * simulator setting, checked against a tight one by make top-reference

@@ -38,6 +38,8 @@ def logic_times(waves):
 
 
 def main():
+    bench.check_operating_points()
+
     logic = bench.load("top_logic.txt")
     shape = bench.load("top_shape.txt")
     release, final, done, code = logic_times(logic)

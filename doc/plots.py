@@ -62,8 +62,10 @@ def delay_curve(roots):
     figure, axes = plt.subplots(figsize=SIZE)
     axes.axhspan(230, 270, color="0.9", label="250 ps within 8 %")
     for corner in CORNERS:
+        log = find(roots, "sweep", corner) / "run.log"
+        bench.check_operating_points(log, least=16)
         points = []
-        for line in (find(roots, "sweep", corner) / "run.log").read_text().splitlines():
+        for line in log.read_text().splitlines():
             match = SWEEP.match(line.strip())
             if match:
                 points.append(tuple(float(value) for value in match.groups()))

@@ -31,3 +31,14 @@ xdmux ends_n open e0 vbp vdd 0 mt_mux
 xcalmux e3 cal e0 vbp vdd 0 mt_mux
 xdivend e3 cal ends_div vdd 0 mt_div2
 cends_div ends_div 0 5f
+
+* start: inputs low, the summer at rest, the ends' calibration mux and divider disabled
+* first guesses for Newton's method, as in bias.spice
+.nodeset v(chain_in)=0 v(ends_n)={vdd} v(open)={vdd} v(e0)=0 v(e1)=0 v(e2)=0 v(e3)=0 v(xcalmux.in)=0
+.nodeset v(xsum.unmute)={vdd} v(xsum.tap0_b)={vdd} v(xsum.tap1_b)={vdd} v(xsum.tap2_b)={vdd}
+.nodeset v(xsum.tap3_b)={vdd} v(xsum.tap4_b)={vdd} v(xsum.tap5_b)={vdd} v(xsum.tap6_b)={vdd}
+.nodeset v(xsum.tap7_b)={vdd} v(xsum.busy_low)=0 v(xsum.busy_high)=0 v(xsum.idle)={vdd}
+.nodeset v(xsum.hold0)=0 v(xsum.hold1)={vdd} v(xsum.hold)=0 v(xsum.rest)={vdd} v(xsum.rest_b)=0
+.nodeset v(xdivend.en_b)={vdd} v(xdivend.clock_n)={vdd} v(xdivend.clock)=0 v(xdivend.clock_b)={vdd}
+.nodeset v(xdivend.master)={vdd} v(xdivend.master_b)=0 v(xdivend.slave)={vdd} v(xdivend.q)=0
+.nodeset v(xdivend.q_b)={vdd} v(ends_div)=0

@@ -37,6 +37,7 @@ CHAIN_AFTER = 2e-9
 EDGE_BEFORE = 0.1e-9
 EDGE_AFTER = 1.0e-9
 NOISE_BAND = ("10meg", "50g")
+TRIP_STEPS = 14
 
 
 class BenchError(RuntimeError):
@@ -68,8 +69,12 @@ def child_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(env, name, parts, folder):
-    """Run one deck on one thread; returns its log and the CPU seconds it took. Any ngspice error raises."""
+def simulate(env, name, parts, folder, operating_points=1):
+    """Run one deck on one thread; returns its log and the CPU seconds it took.
+
+    Any ngspice error raises, as does an operating point that fell back to
+    ngspice's transient one, or a log with fewer operating points than given.
+    """
     deck = folder / f"{name}.sp"
     lines = [
         f"* model bench, {name} at {env['SIGNOFF_CORNER']}",
@@ -84,7 +89,7 @@ def simulate(env, name, parts, folder):
     started = child_cpu()
     with log.open("w") as output:
         done = subprocess.run(
-            ["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+            ["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
             env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)),
         )
     seconds = child_cpu() - started
@@ -93,6 +98,7 @@ def simulate(env, name, parts, folder):
     if done.returncode != 0 or errors:
         shown = "; ".join(errors[:3]) or f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed in {name}: {shown} (see {log})")
+    bench.check_operating_points(log, least=operating_points)
     return text, seconds
 
 
@@ -231,6 +237,9 @@ def chain_parts(caps):
     lines += tap_load("e1", caps["middle"]) + tap_load("e2", caps["middle"])
     lines += tap_load("e3", caps["last"], divider=False)
 
+    # the chain at rest, a first guess for the operating point as in cells.sp
+    lines.append(".nodeset " + " ".join(f"v(n{index})=0" for index in range(CHAIN + 2)))
+
     nodes = " ".join(f"v(n{index})" for index in range(CHAIN + 1))
     probes = f"{nodes} v(e0) v(e1) v(e2) v(e3) v(env) v(xc{SLOPE_CELL}.mid) v(vdd)"
     lines += [
@@ -294,7 +303,7 @@ def noise_parts(cap, supply):
         "option numdgt=10",
         "let low = 0",
         f"let high = {supply}",
-        "repeat 14",
+        f"repeat {TRIP_STEPS}",
         "  let trial = (low + high) / 2",
         "  alter vin = trial",
         "  op",
@@ -338,8 +347,8 @@ def main():
     (folder / "drawn_cell.spice").write_text(drawn_cell(core))
     caps = {"first": tap_wire_cap(core, [0]), "middle": tap_wire_cap(core, range(1, 7)), "last": tap_wire_cap(core, [7])}
 
-    # line at the corner: own trim search, taps, supply sensitivity
-    text, line_seconds = simulate(env, "line", [f".include {HERE / 'line.sp'}"], folder)
+    # line at the corner: own trim search of four to six runs, then the line under ripple
+    text, line_seconds = simulate(env, "line", [f".include {HERE / 'line.sp'}"], folder, operating_points=5)
     code = int(round(printed(text, "trim_code")))
     delays, width, sensitivity, width_sensitivity = line_figures(folder, code)
 
@@ -350,7 +359,7 @@ def main():
 
     # noise, an estimate from an operating point
     text, noise_seconds = simulate(env, "noise", bias + [f".include {HERE / 'noise.sp'}", *noise_parts(caps["middle"], supply)],
-                                   folder)
+                                   folder, operating_points=TRIP_STEPS + 1)
     noise, resistors = noise_figures(text, supply)
     jitter = noise / slope
 
