@@ -3,7 +3,6 @@
 Usage: python3 benches/ripple_terms.py [--corners tt,ss,ff] [--jobs N] [--remeasure]
 """
 
-import argparse
 import re
 import subprocess
 import sys
@@ -12,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from mautap import bench  # noqa: E402
 from mautap.bench import read_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -83,12 +83,8 @@ def record(results, command):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corners", default="tt,ss,ff")
-    parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--remeasure", action="store_true", help="write the record from the kept runs alone")
-    args = parser.parse_args()
-    corners = args.corners.split(",")
+    args = bench.recorder_arguments(jobs=3)
+    corners = args.corners
     WORK.mkdir(parents=True, exist_ok=True)
     if not args.remeasure:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -8,8 +8,6 @@ limit. Runs are kept under build/top-reference/CORNER/{signoff,reference},
 and the record is written from every corner whose two runs are kept.
 """
 
-import argparse
-import os
 import re
 import shutil
 import subprocess
@@ -251,12 +249,8 @@ def record(results, command, simulated):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corners", default="tt,ss,ff")
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--remeasure", action="store_true", help="write the record from the kept runs alone")
-    args = parser.parse_args()
-    corners = args.corners.split(",")
+    args = bench.recorder_arguments(jobs=2)
+    corners = args.corners
     if not (ROOT / "build" / "layout" / "mt_core.gds").exists() or not (ROOT / "build" / "logic").is_dir():
         sys.exit("top_reference: run make logic layout first")
 

@@ -948,3 +948,158 @@ Trip point of the noise run
 A ``.dc`` sweep of the cell's input to find its trip point ran gmin stepping at
 every point and took minutes. The bench finds it by bisection with 14
 operating points, in 5 to 21 s.
+
+Sign-off cost
+-------------
+
+``.ci/run`` took 83 minutes on 8 cores at the previous landing, against 45,
+and a 2-core machine could not have finished it within the landing limit.
+The budget is 45 minutes on 8 cores and 100 minutes pinned to two. The CPU
+time of every process of a CI run is recorded by ``benches/cpu_record.py``
+(``make check-cpu``, or around ``bash .ci/run``), which reads each process
+from ``/proc`` once a second and groups it by its run folder. A process
+loses at most its last second, and the command's own total is printed
+beside the sum of the processes.
+
+Before: a clean clone of the landed design, ``.ci/run`` with an empty HOME
+pinned to five cores while three validation runs of ``top`` shared the
+machine, took 61.7 minutes with SIGNOFF PASS on both configurations and
+178.6 CPU minutes in all (177.2 seen process by process). After: see the
+table, from the clean-clone runs recorded at the end of this note.
+
+CPU_TABLE
+
+The changes, in order of what they saved:
+
+- ``ripple`` runs the row's transient alone in both configurations. Its two
+  diagnostic runs (reference held, bias held) feed no row and moved to
+  ``ripple_terms`` (``signoff/terms/``), run by ``make ripple-terms`` and
+  recorded in "Terms of the tap span under supply ripple".
+- ``iref_filter_to_vss`` is caught by the row ``reference_gain`` of the
+  ``iref`` bench (see "Reference gain row"), which takes seconds, in place
+  of three ``ripple`` runs.
+- The KLU solver in every deck without a noise analysis.
+- ``model`` reads the taps at the trimmed code from the search's own trial
+  at that code, in place of a separate run, and every trim-search trial and
+  ``mismatch`` sample ends at 17 ns, 1.2 ns after the last edge that it
+  measures. The figures of both benches came out the same to every printed
+  digit at tt, ss and ff (scratch comparison).
+- ``top`` became more expensive, not cheaper (next note).
+
+Simulator setting of the top bench
+----------------------------------
+
+``top`` ran with Sparse, device bypass, a relative tolerance of 2e-3, a
+50 ps step limit and trtol 1, which ngspice forces for the whole circuit
+when an XSPICE device is present. Each setting tried was run at tt, ss and
+ff against a tight reference (Sparse, trtol 1, reltol 1e-3, no bypass, 25 ps
+step limit), same design and before the defined start of the next note, in
+copies of the project with ``rusage`` added to the control block. A setting
+passes when the code and the search time agree (within one 100 ps step of
+the logic's time base), each edge's worst unit delay within 1 ps, the chip
+pulse within 2 ps, the sidelobe within 0.05 dB, the rest level within 1 mV,
+the power within 0.5 % and the ring period in every 100 ns window of the
+search within 0.05 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time points (tt / ss / ff)
+     - CPU min (tt / ss / ff)
+     - Largest differences against the reference
+     - Result
+   * - As committed: Sparse, bypass, reltol 2e-3, 50 ps, trtol 1
+     - not printed
+     - 24.7 / 25.9 / 23.1 (in the CI run above)
+     - worst rising pulse at ff 234.2 against 236.5 ps, chip pulse at ff
+       1873 against 1886 ps, rest level at ss 17.7 against 16.6 mV
+     - fails
+   * - KLU, xtrtol 7, reltol 1e-3, no bypass, 25 ps
+     - 108,199 / 107,933 / 108,895
+     - 20.9 / 21.8 / 21.9
+     - worst falling pulse at tt 251.0 against 249.1 ps, chip pulse at ss
+       2110.1 against 2104.0 ps and at ff 1888.1 against 1885.9 ps
+     - fails
+   * - KLU, trtol 1, reltol 1e-3, no bypass, 25 ps (taken)
+     - 133,806 / 153,668 / 129,804
+     - 28.3 / 32.6 / 28.9
+     - 0.06 ps on the unit delay, 0.2 ps on the chip pulse, 0.008 dB, 0.01
+       mV, 0.002 %, ring period 0.03 %
+     - passes
+   * - Reference: Sparse, trtol 1, reltol 1e-3, no bypass, 25 ps
+     - 133,812 / 153,742 / 129,781
+     - 34.5 / 36.0 / 30.5
+     -
+     -
+
+A third setting, the second with a 35 ps step limit, was stopped before it
+finished once the second had failed, since a longer step can only move the
+edges further. The whole comparison of the taken setting is the record
+"Simulator setting of top against a tight reference" (``make
+top-reference``), written from these runs. The taken setting's ring period
+agreed with the reference's within 0.03 % in every window. Within one code,
+once the bias had settled, the committed setting's period wandered by 0.55,
+0.67 and 4.5 % at tt, ss and ff (device bypass), and the other settings' by
+at most 0.06 %. The first window after a code change runs up to 0.9 % off
+the rest of that code, which is the bias settling after the code step, not
+the simulator.
+
+The figures of ``top`` move with the setting: at ff the worst rising pulse
+is 236.5 ps, not 234.2 ps, and the chip pulse 1886 ps, not 1873 ps. The
+committed setting shortened the line's edges at ff. The cost is about 90 CPU
+minutes for the three corners, against 74 before.
+
+Solver in the other benches
+---------------------------
+
+With the defined start of the next note, ``dline`` and ``mismatch`` at tt
+printed the same figures with KLU and with Sparse to every printed digit
+(all 30 ``mismatch`` samples), and so did ``ripple`` at tt. ``ripple`` at
+ff gave 24.11 / 24.43 ps pp (rise / fall) with KLU and 25.35 / 23.86 ps with
+Sparse: the peak-to-peak of 25 spans at ff moves by about 1 ps with the
+solver's step sequence, which is the resolution of that figure at ff. The
+two configurations, same deck and solver, had already differed by 0.6 ps at
+ff before any change (23.80 and 24.41 ps on the rising edge).
+
+Before the defined start, KLU and Sparse differed by up to 0.77 ps in two
+of the 30 ``mismatch`` samples at tt, where one solver needed gmin stepping
+and the other did not, and ``model`` at ss hung in its second sample: at
+the code-12 trial of its trim search every stepping method failed and
+ngspice's transient operating point never finished, while Sparse converged
+by gmin stepping.
+
+Operating points
+----------------
+
+ngspice's operating points of the benches needed gmin stepping at nearly
+every code, and at ss some of ``ripple``'s fell back to ngspice's transient
+operating point. ``dline`` and ``ripple`` at ff needed source stepping, and
+``top`` at ss and ff true gmin stepping. The latches of ``mt_pwc`` and
+``mt_div2``, the summer's rest logic and the inner nodes of the disabled
+muxes then start wherever the fallback leaves them.
+
+Every deck now gives ngspice a first guess (``.nodeset``) of the state at
+time zero: pulse low, ring open, the line at rest, reset asserted in
+``top``, the muxes' floating inner nodes low and the two bias nodes a diode
+drop from their rails. Nodesets only start Newton's method, so the
+operating point is still the circuit's own. Every post script, and the
+``model`` bench for its own decks, reads the run's log and fails the run
+when an operating point fell back to the transient one or failed, or when
+the log holds fewer operating points than the bench runs. Gmin and source
+stepping pass, since they end on a solution of the circuit. The logs of
+three small decks that force each path are kept as test cases.
+
+OP_TABLE
+
+Bench limits
+------------
+
+``signoff run`` runs as many simulations as it has cores for each
+configuration, and ``make check`` runs both configurations side by side, so
+on 2 cores a simulation gets about half a core. Each bench's limit is about
+three times the CPU minutes that one of its runs took in CI: 100 minutes
+for ``top``, 15 for ``dline``, ``ripple`` and ``model``, 5 for
+``mismatch``, ``iref`` and ``logic``, 20 for ``flow``.
+
+CI_RESULT

@@ -5,7 +5,9 @@ The plan was reviewed before design work against the specification and its
 locked limits, and a second review added two cases about the envelope
 (rows 1 to 12). After the first circuit a third round decomposed the ripple
 span of that circuit in a scratch copy and reviewed the revised plan (rows
-R1 to R20). The table keeps each failing case that held for the plan, its
+R1 to R20). A review of the built design, with a clean-clone CI read as a
+designer would and a timed piece of ``top``, gave rows T1 to T11, of which
+T5 and T10 are taken here. The table keeps each failing case that held for the plan, its
 severity, the fix, and the run that covers it with that run's latest result.
 Results name their bench. ``mt_core`` is simulated from its extracted layout
 in every bench, and the other blocks are schematics. Cases marked open are
@@ -244,9 +246,8 @@ listed in ``signoff/pending``.
      - A relative tolerance of 2e-3, device bypass and a 50 ps step limit
        in ``top``, which moved its figures at tt by at most 1.3 ps.
      - CI time printed
-     - ``top`` takes 39 to 40 minutes a corner with six simulations side by
-       side and 48 to 57 minutes in CI, over the 30 of the plan. CI took 83
-       minutes on 8 cores (listed as ``top_runtime``).
+     - The setting was replaced after rows T5 and T10, since it moved the
+       figures at ff against a tight reference. See T10 for the run time.
    * - R14, R19, R20
      - The PMOS-starved stage was the flattest found, but its ss term needed
        a lever, and a starve device next to the output was worse.
@@ -279,3 +280,32 @@ listed in ``signoff/pending``.
        starve device.
      - ``dline`` steps at every corner
      - Steps 13.0, 16.0 and 10.6 ps at tt, ss and ff (rise, extracted).
+   * - T5
+     - ``top`` ran with trtol 1, the Sparse solver and device bypass. ngspice
+       lowers trtol to 1 for the whole circuit when an XSPICE device is
+       present, and with bypass the ring period wandered by 0.5 to 2 %
+       between 100 ns windows of one code.
+     - Medium
+     - KLU, no bypass, reltol 1e-3 and a 25 ps step limit, each setting
+       checked against a tight reference at every corner. trtol stays at 1,
+       because restoring 7 with ``xtrtol`` moved the worst pulse by 1.9 ps
+       and the chip pulse by 6 ps.
+     - ``make top-reference`` (record "Simulator setting of top against a
+       tight reference"); design notes, "Simulator setting of the top
+       bench"
+     - Within every tolerance at tt, ss and ff: 0.06 ps on the unit delay,
+       0.2 ps on the chip pulse, ring period 0.03 %. The committed setting
+       had wandered by 0.55 to 4.5 % within a code and put the worst pulse
+       at ff 2.4 ps short.
+   * - T10
+     - The sign-off's cost exceeds its budget before anything is added:
+       about 264 CPU minutes in the review's CI, 178.6 in a clean-clone CI
+       run here, against a 2-core machine's 100 minutes.
+     - High
+     - ``ripple``'s diagnostic runs moved to ``make ripple-terms``; the
+       reference fault aimed at the ``reference_gain`` row of the short
+       ``iref`` bench; KLU; shorter trim trials and ``mismatch`` runs; the
+       CPU of every run recorded.
+     - CPU table in the design notes ("Sign-off cost"); clean-clone CI runs
+       on 8 cores and pinned to two
+     - T10_RESULT

@@ -1,5 +1,6 @@
 """Helpers shared by the benches' post scripts: the run folder, its log and waveforms, and the printed figures."""
 
+import argparse
 import math
 import os
 import re
@@ -106,3 +107,14 @@ def read_figures(path):
             except ValueError:
                 continue
     return values
+
+
+def recorder_arguments(jobs):
+    """Options of the recorded make targets: the corners, the jobs side by side, and whether to simulate."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corners", default="tt,ss,ff")
+    parser.add_argument("--jobs", type=int, default=jobs)
+    parser.add_argument("--remeasure", action="store_true", help="write the record from the kept runs alone")
+    args = parser.parse_args()
+    args.corners = args.corners.split(",")
+    return args

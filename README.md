@@ -46,7 +46,10 @@ wire loads.
 other blocks from their schematics, with junction areas and estimated wire
 loads, through `signoff sim` on the bench named. `top` runs the whole IP from
 reset with the calibration logic in ngspice's d_cosim and 100 mV pp, 20 MHz
-ripple on the supply. Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C,
+ripple on the supply, with the KLU solver, no device bypass, a 25 ps step
+limit and the transient tolerance that ngspice forces with the cosim
+bridges, a setting checked against a tight reference at every corner (record
+"Simulator setting of top against a tight reference"). Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C,
 resistors and capacitors high) and ff (1.98 V, 85 C, low). Model figures come
 from `mautap/model.py`, fed by the `model` bench's own block simulations. The
 datasheet (Mautap datasheet, "Electrical characteristics") gives every figure
@@ -140,11 +143,11 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` is the test command. On 8 cores it took 83 minutes from a
-clean clone: the rows 57 minutes, set by the three corners of `top` (48 to
-57 minutes each while the other runs share the machine), and the planted
-faults 26 minutes after them. A machine with 2 cores needs longer, because
-the three corners of `top` no longer run at once.
+`make check` is the test command. RUNTIME_TEXT
+
+The model (`mautap/model.py`) needs only numpy. Its envelope spectrum is a
+closed-form sum of phasors, one per tap edge, and its percentile over the
+draws is numpy's, so scipy is not installed.
 
 `make check` runs the pytest suite of the
 measurement code, builds the logic and the layout, runs `signoff run` on
