@@ -191,10 +191,9 @@ loads (marked "extracted core"). ``top`` is the whole IP from reset with
 ``mt_cal`` in d_cosim. Model figures come from ``mautap/model.py``, fed by
 the ``model`` bench's own block simulations at the same corner. Min and max
 are taken over the three corners, with the corner in parentheses, and typ
-is tt. The ``top``, ``dline``, ``ripple``, ``iref`` and ``model`` figures
-come from runs of the design as it stands, and the mismatch and flow
-figures from the CI run of ``make check``, where every other figure came
-out the same.
+is tt. The ``top``, ``dline``, ``ripple``, ``iref``, ``mismatch``, ``model``
+and flow figures come from the clean-clone CI run of ``make check`` recorded
+in the design notes ("Sign-off cost").
 On the rising edge the steps between adjacent codes are 11.5 to 13.7 ps at
 tt and 13.5 to 16.6 ps at ss. At ff they are uneven, 5.0 to 16.4 ps, but
 the delay still falls at every code (``sweep``, extracted core).
@@ -211,16 +210,16 @@ the delay still falls at every code (``sweep``, extracted core).
      - Limit
      - Source
    * - Unit delay after the search, worst pulse of each edge
-     - 234.2 (ff)
-     - 243.7 to 250.8
-     - 250.8 (tt)
+     - 236.6 (ff)
+     - 243.4 to 249.1
+     - 249.1 (tt)
      - ps
      - 230 to 270
      - ``top``, extracted core
    * - Mean unit delay after the search, rise / fall
-     - 236.6 / 249.1 (ff)
-     - 244.5 / 250.3
-     - 242.8 / 243.5 (ss)
+     - 238.5 / 250.4 (ff)
+     - 244.0 / 249.5
+     - 243.1 / 243.6 (ss)
      - ps
      -
      - ``top``, extracted core
@@ -239,16 +238,16 @@ the delay still falls at every code (``sweep``, extracted core).
      - at most 2.4
      - ``top``, extracted core
    * - Chip pulse at ``tap0``, worst pulse
-     - 1873 (ff)
-     - 1992
-     - 2108 (ss)
+     - 1888 (ff)
+     - 1988
+     - 2104 (ss)
      - ps
      - 1840 to 2160
      - ``top``, extracted core
    * - First envelope sidelobe, worst pulse
-     - -25.47 (ss)
-     - -25.32
-     - -25.32 (tt)
+     - -25.43 (ss)
+     - -25.41
+     - -25.40 (ff)
      - dBc
      - at most -24
      - ``top``, extracted core
@@ -260,23 +259,23 @@ the delay still falls at every code (``sweep``, extracted core).
      - exactly 8
      - ``top``, extracted core
    * - Envelope full scale above rest
-     - 691.9 (ff)
-     - 705.3
-     - 705.3 (tt)
+     - 692.3 (ff)
+     - 706.1
+     - 706.1 (tt)
      - mV
      -
      - ``top``, extracted core
    * - Rest level of ``env`` from mid-rail
-     - 12.5 (ff)
-     - 13.0
-     - 17.7 (ss)
+     - 12.1 (tt)
+     - 12.1
+     - 16.6 (ss)
      - mV
      - at most 30
      - ``top``, extracted core
    * - Average power, 124.8 MHz PRF, ring open
      - 0.730 (ss)
      - 1.054
-     - 1.619 (ff)
+     - 1.618 (ff)
      - mW
      - at most 1.2 at tt
      - ``top``, extracted core
@@ -295,7 +294,7 @@ the delay still falls at every code (``sweep``, extracted core).
      - at least 30
      - ``dline``, extracted core
    * - Unit delay error at code 8, rise / fall
-     - -13.7 / -9.7 (ff)
+     - -13.8 / -9.8 (ff)
      - +2.8 / +5.3
      - +23.6 / +23.9 (ss)
      - %
@@ -316,8 +315,8 @@ the delay still falls at every code (``sweep``, extracted core).
      - at least 2 spare
      - ``dline``, extracted core
    * - Tap span under 100 mV pp, 20 MHz ripple, worse edge
-     - 10.9 (tt)
-     - 10.9
+     - 11.0 (tt)
+     - 11.0
      - 40.1 (ss)
      - ps pp
      - at most 50
@@ -353,28 +352,28 @@ the delay still falls at every code (``sweep``, extracted core).
    * - First sidelobe, 95th percentile of 1000 draws, worse sample
      - -25.99 (ss)
      - -25.65
-     - -25.36 (ff)
+     - -25.34 (ff)
      - dBc
      - at most -24
      - ``model``
    * - Model tap span against the transistors', worse edge and sample
      - 1.30 (tt)
      - 1.30
-     - 2.00 (ss)
+     - 2.05 (ss)
      - %
      - at most 5
      - ``model``
    * - Stage delay mismatch, sigma / mean, 40 drawn cells
      - 1.27 (ss)
      - 1.29 to 1.44
-     - 1.49 (ff)
+     - 1.52 (ff)
      - %
      -
      - ``model`` block simulation, extracted cell
    * - Jitter of one stage edge, rms (estimate from ``.noise``)
      - 419 (ss)
-     - 660 to 713
-     - 713 (tt)
+     - 663 to 715
+     - 715 (tt)
      - fs
      -
      - ``model`` block simulation, extracted cell
@@ -426,14 +425,13 @@ Open items
 
 Every row of the specification is met at every corner where it applies.
 Two stretch rows, which gate nothing, are missed: the unit delay within 4 %
-of 250 ps (240 to 260 ps) at ss and ff, where the worst pulses reach 239.7
-and 234.2 ps, and the sidelobe at or below -25.5 dBc at ff, where the model
-gives -25.36 dBc. At ff the first and last stages of the line are shorter
+of 250 ps (240 to 260 ps) at ff, where the worst pulse reaches 236.6 ps,
+and the sidelobe at or below -25.5 dBc at ff, where the model gives
+-25.34 dBc. At ff the first and last stages of the line are shorter
 than the others, which sets most of that sidelobe.
 
-The ``top`` bench takes 39 to 40 minutes a corner on one thread with six
-simulations side by side, against the 30 minutes planned, and stands open in
-the project's list of open items. The code step at ss is 16 ps (6.4 % of
+The ``top`` bench takes about 25 CPU minutes a corner, and the whole
+sign-off took 33.4 minutes on six cores and 55.2 minutes on two. The code step at ss is 16 ps (6.4 % of
 250 ps), above the plan's 6 % but within the rows. The jitter is an estimate
 from ``.noise`` at one operating point, because ngspice has no periodic noise
 analysis. ``mt_pwc``, ``mt_summer``, ``mt_iref`` and ``mt_div2`` are not

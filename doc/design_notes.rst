@@ -963,11 +963,70 @@ beside the sum of the processes.
 
 Before: a clean clone of the landed design, ``.ci/run`` with an empty HOME
 pinned to five cores while three validation runs of ``top`` shared the
-machine, took 61.7 minutes with SIGNOFF PASS on both configurations and
-178.6 CPU minutes in all (177.2 seen process by process). After: see the
-table, from the clean-clone runs recorded at the end of this note.
+machine, took 61.7 minutes with SIGNOFF PASS on both configurations. After:
+the clean-clone run of this version pinned to six cores, recorded under
+"Bench limits" below.
 
-CPU_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Count
+     - CPU minutes before
+     - CPU minutes after
+   * - ``top``
+     - 3
+     - 73.7 (23.1 to 25.9 each)
+     - 76.2 (24.1 to 26.8 each)
+   * - ``ripple`` in ``signoff/mt_core.toml``
+     - 3
+     - 26.7
+     - 6.7
+   * - ``ripple`` in ``signoff/mautap.toml``
+     - 3
+     - 22.3
+     - 7.0
+   * - ``ripple`` rerun by ``iref_filter_to_vss``
+     - 3
+     - 17.1
+     - none
+   * - ``iref``, and its rerun by ``iref_filter_to_vss``
+     - 3 + 3
+     - none
+     - 0.1
+   * - ``model``
+     - 6
+     - 14.0
+     - 8.6
+   * - ``dline``, and its rerun by ``iref_resistor_half_length``
+     - 3 + 1
+     - 11.5
+     - 6.9
+   * - ``mismatch``
+     - 30
+     - 8.8
+     - 6.1
+   * - Logic flow (OpenROAD, Yosys, KLayout)
+     - 1
+     - 2.1
+     - 2.2
+   * - DRC, LVS, extraction, layout, logic, pytest
+     -
+     - 1.1
+     - 0.9
+   * - Seen process by process
+     -
+     - 177.2
+     - 114.6
+   * - The command's own total
+     -
+     - 178.6
+     - 116.1
+
+CPU time was read on a shared machine in both runs, and it rises when
+simulations compete for the caches, so a run's figure moves by some 10 to
+20 % from one CI to the next (``top`` at tt took 28.3 CPU minutes in its
+validation run beside eight other simulations and 25.3 in the CI run).
 
 The changes, in order of what they saved:
 
@@ -982,8 +1041,9 @@ The changes, in order of what they saved:
 - ``model`` reads the taps at the trimmed code from the search's own trial
   at that code, in place of a separate run, and every trim-search trial and
   ``mismatch`` sample ends at 17 ns, 1.2 ns after the last edge that it
-  measures. The figures of both benches came out the same to every printed
-  digit at tt, ss and ff (scratch comparison).
+  measures. The figures of ``model`` at tt and ff and one sample at ss, and
+  of three ``mismatch`` draws at tt, came out the same to every printed
+  digit (scratch comparison).
 - ``top`` became more expensive, not cheaper (next note).
 
 Simulator setting of the top bench
@@ -1046,9 +1106,15 @@ the rest of that code, which is the bias settling after the code step, not
 the simulator.
 
 The figures of ``top`` move with the setting: at ff the worst rising pulse
-is 236.5 ps, not 234.2 ps, and the chip pulse 1886 ps, not 1873 ps. The
-committed setting shortened the line's edges at ff. The cost is about 90 CPU
-minutes for the three corners, against 74 before.
+is 236.5 ps, not 234.2 ps, and the chip pulse 1886 ps, not 1873 ps. With
+the defined start of the next note added, the CI run of the same setting
+moved by at most 0.09 ps on the worst unit delay and 2.0 ps on the chip
+pulse at ff (1887.8 ps), against the validation run without it. The
+committed setting shortened the line's edges at ff. The cost is about 76
+to 90 CPU minutes for the three corners (in CI and in the validation runs),
+against 74 before. The records of ``make search-ends`` and ``make crossed``
+and the datasheet's curves were made with the earlier setting and were not
+run again.
 
 Solver in the other benches
 ---------------------------
@@ -1079,18 +1145,99 @@ operating point. ``dline`` and ``ripple`` at ff needed source stepping, and
 ``mt_div2``, the summer's rest logic and the inner nodes of the disabled
 muxes then start wherever the fallback leaves them.
 
+Gmin stepping did not always land on a state the circuit starts in either.
+In scratch runs of the operating points alone, ``top`` at ss started with
+the latches of ``mt_pwc`` and ``mt_div2`` and the summer's rest logic near
+mid-rail (``pw_n`` at 1.04 V), and two of the 30 ``mismatch`` draws at tt
+(27 and 30) started with the latch of ``mt_pwc`` at 0.81 and 0.86 V, with
+nothing in the log but a completed gmin stepping. Those two draws are the
+ones whose delays had moved by up to 0.78 ps with the solver.
+
 Every deck now gives ngspice a first guess (``.nodeset``) of the state at
 time zero: pulse low, ring open, the line at rest, reset asserted in
 ``top``, the muxes' floating inner nodes low and the two bias nodes a diode
 drop from their rails. Nodesets only start Newton's method, so the
-operating point is still the circuit's own. Every post script, and the
+operating point is still the circuit's own, found to ngspice's tolerance.
+With the guess on ``vbn`` and ``vbp``, Newton's method converges directly
+but stops up to 1 mV from the exact ``vbp`` (against a reltol 1e-7
+solution, scratch), and the 4 pF on ``vbp`` holds that error through a
+20 ns run: ``dline``'s pulse width at code 8 and tt moved by 1 ps (2088.5
+to 2087.5 ps) and its unit delays by 0.06 ps at most. Without the bias
+guess about a third of the operating points still need dynamic gmin
+stepping, which ends on the exact solution. The guess was kept, since every
+row's figure moved by far less than its resolution. A rough operating point
+first, then the run started from it, would give both, at one more
+operating point and reset a run; it was tried on one case and not built. Every post script, and the
 ``model`` bench for its own decks, reads the run's log and fails the run
 when an operating point fell back to the transient one or failed, or when
 the log holds fewer operating points than the bench runs. Gmin and source
 stepping pass, since they end on a solution of the circuit. The logs of
-three small decks that force each path are kept as test cases.
+three small decks that force each path are kept as test cases. The log
+cannot show a latch that an operating point left at mid-rail after a
+completed stepping, as in the two ``mismatch`` draws above, so the decks'
+first guesses are what guards that case. At the crossing ss_high_supply of
+``make crossed``, one operating point of ``dline`` (code 8, supply 50 mV
+low) fell back to the transient one before the change and still did with
+the first guesses but without the one on the bias (scratch run of the
+operating points alone), which would make ``make crossed`` fail there. The
+crossings were not run with the committed guesses.
 
-OP_TABLE
+The operating points of the CI run before and after, summed over the runs
+(each cell before / after). A stepping method counts once each time ngspice
+starts it, so one operating point can count twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Operating points
+     - Gmin stepping
+     - Source stepping
+     - Transient fallback
+   * - ``dline``, three corners
+     - 30 / 30
+     - 29 / 0
+     - 4 / 0
+     - 0 / 0
+   * - ``ripple`` in ``signoff/mautap.toml``, three corners
+     - 21 / 15
+     - 21 / 0
+     - 2 / 0
+     - 0 / 0
+   * - ``ripple`` in ``signoff/mt_core.toml``, three corners
+     - 21 / 15
+     - 30 / 0
+     - 13 / 0
+     - 6 / 0 (all at ss)
+   * - ``top``, three corners
+     - 3 / 3
+     - 5 / 0
+     - 0 / 0
+     - 0 / 0
+   * - ``mismatch``, 30 samples
+     - 30 / 30
+     - 20 / 0
+     - 0 / 0
+     - 0 / 0
+   * - ``model`` line runs, six
+     - 36 / 30
+     - 44 / 0
+     - 5 / 0
+     - 0 / 0
+   * - ``model`` cell chains, six
+     - 6 / 6
+     - 6 / 1
+     - 0 / 0
+     - 0 / 0
+   * - ``model`` noise runs, six
+     - 90 / 90
+     - 45 / 27
+     - 0 / 0
+     - 0 / 0
+
+The noise run's operating points hold one cell's input at its trip point,
+where the gain is highest, and still need gmin stepping about one time in
+three.
 
 Bench limits
 ------------
@@ -1102,4 +1249,12 @@ three times the CPU minutes that one of its runs took in CI: 100 minutes
 for ``top``, 15 for ``dline``, ``ripple`` and ``model``, 5 for
 ``mismatch``, ``iref`` and ``logic``, 20 for ``flow``.
 
-CI_RESULT
+The sign-off of this version was run twice at the same time on this
+8-core machine, each from a clean clone with an empty HOME and a read-only
+copy of shared/ beside it, while short scratch simulations also ran. Pinned
+to cores 2 to 7, ``bash .ci/run`` took 33.4 minutes (116.1 CPU minutes,
+SIGNOFF PASS on both configurations, 150 tests passed). Pinned to cores 0
+and 1 (``taskset -c 0,1``), it took 55.2 minutes (107.3 CPU minutes,
+SIGNOFF PASS on both configurations). An 8-core machine has two cores more than the first run, so
+the first figure bounds it from above. The budgets of 45 and 100 minutes
+are met.

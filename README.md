@@ -57,31 +57,31 @@ with its source.
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| First envelope sidelobe, worst pulse | at most -24 dBc | -25.32 | -25.47 | -25.44 | `top` | met |
-| Unit delay after the search, worst pulse | 230 to 270 ps | 243.7 to 250.8 | 239.7 to 240.3 | 234.2 to 245.5 | `top` | met |
+| First envelope sidelobe, worst pulse | at most -24 dBc | -25.41 | -25.43 | -25.40 | `top` | met |
+| Unit delay after the search, worst pulse | 230 to 270 ps | 243.4 to 249.1 | 240.6 to 240.7 | 236.6 to 247.6 | `top` | met |
 | Code found by the search | | 9 | 12 | 6 | `top` | |
 | Search holds its final code, from reset release | at most 2.4 us | 1.729 | 2.290 | 2.290 | `top` | met |
-| Chip pulse width at tap0, worst pulse | 1840 to 2160 ps | 1992 | 2108 | 1873 | `top` | met |
+| Chip pulse width at tap0, worst pulse | 1840 to 2160 ps | 1988 | 2104 | 1888 | `top` | met |
 | Steps on the rising envelope | 8 | 8 | 8 | 8 | `top` | met |
-| Envelope rest level from mid-rail | at most 30 mV | 13.0 | 17.7 | 12.5 | `top` | met |
-| Average power, 124.8 MHz PRF, ring open | at most 1.2 mW at tt | 1.054 | 0.730 | 1.619 | `top` | met |
+| Envelope rest level from mid-rail | at most 30 mV | 12.1 | 16.6 | 12.2 | `top` | met |
+| Average power, 124.8 MHz PRF, ring open | at most 1.2 mW at tt | 1.054 | 0.730 | 1.618 | `top` | met |
 | Calibration logic power after `done` | printed | 0.0017 mW | | | `flow` | |
-| DAC code range about 250 ps, each end and edge | at least 30 % at tt | 32.0 to 50.1 | | | `dline` | met |
-| Unit delay error at code 8, rise / fall | printed | +2.8 / +5.3 % | +23.6 / +23.9 % | -13.7 / -9.7 % | `dline` | |
+| DAC code range about 250 ps, each end and edge | at least 30 % at tt | 32.1 to 50.1 | | | `dline` | met |
+| Unit delay error at code 8, rise / fall | printed | +2.8 / +5.3 % | +23.6 / +23.9 % | -13.8 / -9.8 % | `dline` | |
 | Code step, rise | | 13.0 ps | 15.9 ps | 10.7 ps | `dline` | |
 | Code nearest 250 ps without ripple, codes spare | at least 2 spare | 9, 6 | 12, 3 | 5, 5 | `dline` | met |
-| Tap span under ripple at that code, worse edge | at most 50 ps pp | 10.9 | 40.1 | 24.3 | `ripple` | met |
+| Tap span under ripple at that code, worse edge | at most 50 ps pp | 11.0 | 40.1 | 24.4 (24.6 in `signoff/mt_core.toml`) | `ripple` | met |
 | Reference supply gain at 20 MHz, d ln I / d ln VDD, into the DAC | at most 0.1 | 0.017 | 0.027 | 0.015 | `iref` | met |
 | Tap delay mismatch, sigma / mean over 30 draws, rise / fall | at most 5 % | 2.4 / 2.1 % | | | `mismatch` | met |
-| Sidelobe at the 95th percentile of 1000 draws, worse sample | at most -24 dBc | -25.65 | -25.99 | -25.36 | `model` | met; stretch -25.5 missed at ff |
-| Model span against transistors, worse edge and sample | at most 5 % | 1.30 | 2.00 | 1.40 | `model` | met |
+| Sidelobe at the 95th percentile of 1000 draws, worse sample | at most -24 dBc | -25.65 | -25.99 | -25.34 | `model` | met; stretch -25.5 missed at ff |
+| Model span against transistors, worse edge and sample | at most 5 % | 1.30 | 2.05 | 1.35 | `model` | met |
 | Calibration logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` | met |
 | Logic flow: violations, setup and hold slack, worst of its slow and fast corners | 0, at least 0, at least 0 | 0, 0.210 ns, 0.110 ns | | | `flow` | met |
 | `mt_core` DRC errors, LVS | 0, match | 0, match | | | `signoff/mt_core.toml` | met |
 
 The mid-code error and the step are printed beside the rows and gate
-nothing. The mismatch and flow figures come from the CI run of this
-version. d_cosim draws no current, so the
+nothing. Every figure in the table comes from the clean-clone CI run of this
+version on six cores recorded in the design notes ("Sign-off cost"). d_cosim draws no current, so the
 logic's power after `done` comes from its flow and is printed beside the
 average power. The average power at tt is above the plan's budget of 1.0 mW
 and under the row's 1.2 mW. Its split over the blocks was not measured. Four
@@ -143,7 +143,11 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` is the test command. RUNTIME_TEXT
+`make check` is the test command. A clean-clone run of `bash .ci/run`
+pinned to six cores took 33.4 minutes and 116 CPU minutes, and one pinned to
+two cores (`taskset -c 0,1`) took 55.2 minutes, both at the same time on
+one machine (design notes, "Bench limits"). About two thirds of the CPU goes
+to the three corners of `top`, about 25 CPU minutes each.
 
 The model (`mautap/model.py`) needs only numpy. Its envelope spectrum is a
 closed-form sum of phasors, one per tap edge, and its percentile over the
