@@ -431,7 +431,7 @@ and the sidelobe at or below -25.5 dBc at ff, where the model gives
 than the others, which sets most of that sidelobe.
 
 The ``top`` bench takes about 25 CPU minutes a corner, and the whole
-sign-off took 33.4 minutes on six cores and 55.2 minutes on two. The code step at ss is 16 ps (6.4 % of
+sign-off took 31.7 minutes on 8 cores and 55.2 minutes on two. The code step at ss is 16 ps (6.4 % of
 250 ps), above the plan's 6 % but within the rows. The jitter is an estimate
 from ``.noise`` at one operating point, because ngspice has no periodic noise
 analysis. ``mt_pwc``, ``mt_summer``, ``mt_iref`` and ``mt_div2`` are not

@@ -308,6 +308,5 @@ listed in ``signoff/pending``.
        CPU of every run recorded.
      - CPU table in the design notes ("Sign-off cost"); clean-clone CI runs
        on 8 cores and pinned to two
-     - Met. A clean-clone CI took 33.4 minutes pinned to six cores and
-       55.2 minutes pinned to two, with 116 CPU minutes against 178.6
-       before.
+     - Met. A clean-clone CI took 31.7 minutes on 8 cores and 55.2 minutes
+       pinned to two, with 116 to 119 CPU minutes against 178.6 before.

@@ -46,11 +46,12 @@ wire loads.
 other blocks from their schematics, with junction areas and estimated wire
 loads, through `signoff sim` on the bench named. `top` runs the whole IP from
 reset with the calibration logic in ngspice's d_cosim and 100 mV pp, 20 MHz
-ripple on the supply, with the KLU solver, no device bypass, a 25 ps step
-limit and the transient tolerance that ngspice forces with the cosim
-bridges, a setting checked against a tight reference at every corner (record
-"Simulator setting of top against a tight reference"). Corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C,
-resistors and capacitors high) and ff (1.98 V, 85 C, low). Model figures come
+ripple on the supply. Its simulator setting (KLU, no device bypass, a 25 ps
+step limit and the transient tolerance that the cosim bridges force) was
+checked against a tight reference at every corner, as recorded in
+"Simulator setting of top against a tight reference". Corners are tt
+(1.8 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff
+(1.98 V, 85 C, low). Model figures come
 from `mautap/model.py`, fed by the `model` bench's own block simulations. The
 datasheet (Mautap datasheet, "Electrical characteristics") gives every figure
 with its source.
@@ -143,11 +144,10 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` is the test command. A clean-clone run of `bash .ci/run`
-pinned to six cores took 33.4 minutes and 116 CPU minutes, and one pinned to
-two cores (`taskset -c 0,1`) took 55.2 minutes, both at the same time on
-one machine (design notes, "Bench limits"). About two thirds of the CPU goes
-to the three corners of `top`, about 25 CPU minutes each.
+`make check` is the test command. From a clean clone, `bash .ci/run` took
+31.7 minutes and 119 CPU minutes on 8 cores, and 55.2 minutes pinned to two
+cores (`taskset -c 0,1`) (design notes, "Bench limits"). About two thirds
+of the CPU goes to the three corners of `top`, about 25 CPU minutes each.
 
 The model (`mautap/model.py`) needs only numpy. Its envelope spectrum is a
 closed-form sum of phasors, one per tap edge, and its percentile over the
