@@ -1255,9 +1255,10 @@ copy of shared/ beside it, while short scratch simulations also ran. Pinned
 to cores 2 to 7, ``bash .ci/run`` took 33.4 minutes (116.1 CPU minutes,
 SIGNOFF PASS on both configurations, 150 tests passed). Pinned to cores 0
 and 1 (``taskset -c 0,1``), it took 55.2 minutes (107.3 CPU minutes,
-SIGNOFF PASS on both configurations). The final commit, which changed
-documents and the recorders' option parsing after those runs, was run again
-from a clean clone on all 8 cores with nothing else running: 31.7 minutes,
+SIGNOFF PASS on both configurations). After the recorders' option parsing
+and documents had changed, the project was run again from a clean clone on
+all 8 cores with nothing else running (only these figures were written into
+the documents after it): 31.7 minutes,
 118.6 CPU minutes, SIGNOFF PASS on both configurations, 150 tests passed,
 and every figure the same as in the six-core run. The budgets of 45 and
 100 minutes are met.
