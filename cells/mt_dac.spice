@@ -96,7 +96,7 @@ xleg_11 xleg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xleg_12 xleg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xleg_13 xleg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlc vbp vcas xleg VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=2 $ one cascode for the leg, two fingers on a shared drain, so vbp carries little capacitance to VSS
-xpd vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ sets the starve current at 3.4 times the leg
+xpd vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.8 l=0.5 ad=1.682 as=1.682 pd=12.18 ps=12.18 $ sets the starve current at 4.1 times the leg
 xcb1 VDD vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ with xcb2 about 4 pF, holds vbp to VDD at 20 MHz
 xcb2 VDD vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends mt_dac

@@ -2,13 +2,13 @@
 .subckt mt_dcell in out vbp VDD VSS
 
 * first inverter
-xsp1 sp1 vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ starve, flavour and length of the dac's pmos diode; low vt leaves the dac's leg room for a cascode
-xip1 mid in sp1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low vt for headroom at 1.57 V, -40 C; a narrower one moves ss further from ff
+xsp1 sp1 vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ starve, flavour and length of the dac's pmos diode; wide, so that its saturation voltage fits under the input at 1.57 V, 85 C, ss
+xip1 mid in sp1 VDD sky130_fd_pr__pfet_01v8_lvt w=7.8 l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ low vt and wide, since its source voltage sets the starve device's headroom; a narrower one moves ss further from ff
 xin1 mid in VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ unstarved, overcomes the starve current just above its threshold
 
 * second inverter
-xsp2 sp2 vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as first stage
-xip2 out mid sp2 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as first stage
+xsp2 sp2 vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as first stage
+xip2 out mid sp2 VDD sky130_fd_pr__pfet_01v8_lvt w=7.8 l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ as first stage
 xin2 out mid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as first stage
 
 * mid carries what a tap carries besides the next cell: a summer input and a divider input

@@ -56,8 +56,8 @@ xw6 w5 w6 vbp VDD VSS mt_dcell
 xw7 w6 w7 vbp VDD VSS mt_dcell
 
 * eighth half cell, its output is the latch's reset
-xsp8 sp8 vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ as mt_dcell
-xip8 reset_n w7 sp8 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as mt_dcell
+xsp8 sp8 vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ as mt_dcell
+xip8 reset_n w7 sp8 VDD sky130_fd_pr__pfet_01v8_lvt w=7.8 l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ as mt_dcell
 xin8 reset_n w7 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as mt_dcell
 
 * a summer input and a divider input on each node, as on the line's taps

@@ -1,7 +1,7 @@
 # device sizes: model w l
 array set size {
-    starve     {pfet_01v8_lvt 12   0.5}
-    input_p    {pfet_01v8_lvt 6    0.35}
+    starve     {pfet_01v8_lvt 24   0.5}
+    input_p    {pfet_01v8_lvt 7.8  0.35}
     input_n    {nfet_01v8_lvt 3    0.15}
     switch_p   {pfet_01v8_lvt 6    0.35}
     summer_p   {pfet_01v8     0.9  0.15}
@@ -13,7 +13,7 @@ array set size {
     unit       {nfet_01v8     4    2}
     cascode    {nfet_01v8     4    0.5}
     leg_cas    {nfet_01v8     8    0.5}
-    diode_p    {pfet_01v8_lvt 3.5  0.5}
+    diode_p    {pfet_01v8_lvt 5.8  0.5}
     bypass     {pfet_01v8_lvt 16   16}
     cas_diode  {nfet_01v8     0.42 1}
     cas_cap    {nfet_01v8     10   10}
@@ -567,14 +567,16 @@ lassign $size(starve) model starve_w
 set starve_h [expr {$starve_w / 2.0}]
 set input_h [lindex $size(input_p) 1]
 set pull_h [lindex $size(input_n) 1]
-set line(base) [expr {$top - $starve_h - $input_h - $pull_h - 7.4}]
+set line(base) [expr {$top - $starve_h - $input_h - $pull_h - 8.3}]
 if {$line(base) < 1.0} { error "the bias rows are lower than the line" }
 set line(ys) [expr {$line(base) + 1.2}]
-set line(yi) [expr {$line(ys) + $starve_h + 1.1}]
+set line(yi) [expr {$line(ys) + $starve_h + 2.0}]
 foreach {name dy} {t1 1.65 t2 2.15 t3 2.65 t4 3.1 yn 3.9} {
     set line($name) [expr {$line(yi) + $input_h + $dy}]
 }
 set line(vdd_bar) [expr {$line(yi) - 0.3}]
+set line(tap) [expr {$line(yi) - 0.8}]
+set line(vdd_strips) {}
 set line(vss) [expr {$line(yn) + $pull_h + 0.7}]
 set line(cal) [expr {$line(ys) + 2.0}]
 set line(return) [expr {$top - 0.6}]
@@ -662,6 +664,7 @@ proc delay_cell {x} {
     load_pair divider [expr {$x + 2.1}]
     vdd_bar [expr {$x + 0.765}] [expr {$x + 2.435}]
     strip [expr {$x + 2.09}] $line(ys) $line(vdd_bar)
+    lappend line(vdd_strips) [expr {$x + 2.09}]
 
     # mid, from its drain link onto the li runner of the gates it drives
     rect metal1 [expr {$x + 0.205}] [expr {$line(t1) - 0.115}] [expr {$x + 0.615}] [expr {$line(t1) + 0.115}]
@@ -688,6 +691,7 @@ proc output {x next copy} {
         mcon_at [expr {$x + 0.78}] $line(t2)
         vdd_bar [expr {$x + 0.445}] [expr {$x + 1.115}]
         strip [expr {$x + 0.77}] $line(ys) $line(vdd_bar)
+        lappend line(vdd_strips) [expr {$x + 0.77}]
     }
     via1_at $x $line(t4)
     lappend taps $x
@@ -719,6 +723,7 @@ proc mux {q side en_x} {
         set p [expr {$q - 1.1}]
         lassign [pair $lpm $lpw $lpl $lnm $lnw $lnl $p 0] e1 f1 epad fpad
         strip [expr {$p - 0.22}] $line(base) $line(yi)
+        lappend line(vdd_strips) [expr {$p - 0.22}]
         vss_strip [expr {$p - 0.22}] $f1
         strip [expr {$p + 0.22}] $e1 $line(yn)
 
@@ -738,6 +743,7 @@ proc mux {q side en_x} {
         set p [expr {$r + 1.6}]
         lassign [pair $lpm $lpw $lpl $lnm $lnw $lnl $p 0] e1 f1 epad fpad
         strip [expr {$p + 0.22}] $line(base) $line(yi)
+        lappend line(vdd_strips) [expr {$p + 0.22}]
         vss_strip [expr {$p + 0.22}] $f1
         strip [expr {$p - 0.22}] $e1 $line(yn)
 
@@ -764,6 +770,7 @@ lassign $size(logic_p) lpm lpw lpl
 lassign $size(logic_n) lnm lnw lnl
 lassign [pair $lpm $lpw $lpl $lnm $lnw $lnl $x_mode 0] e1 f1
 strip [expr {$x_mode - 0.22}] $line(base) $line(yi)
+lappend line(vdd_strips) [expr {$x_mode - 0.22}]
 vss_strip [expr {$x_mode - 0.22}] $f1
 strip [expr {$x_mode + 0.22}] $e1 $line(yn)
 via1_at [expr {$x_mode + 0.22}] $line(t3)
@@ -823,6 +830,15 @@ rect nsc [expr {$x_left + 0.42}] [expr {$y - 0.085}] [expr {$x_right - 0.42}] [e
 box values [expr {$x_left + 0.42}]um [expr {$y - 0.085}]um [expr {$x_right - 0.42}]um [expr {$y + 0.085}]um
 sky130::mcon_draw
 hwire metal1 $xmin [expr {$bias_left - 1.0}] $y 0.3
+
+# a second n-tap between the starve and input rows, since the input devices
+# reach more than 15 um above the first. It is contacted where a VDD strip
+# crosses it.
+set y $line(tap)
+rect nsd [expr {$x_left + 0.3}] [expr {$y - 0.205}] [expr {$x_right - 0.3}] [expr {$y + 0.205}]
+rect li [expr {$x_left + 0.34}] [expr {$y - 0.085}] [expr {$x_right - 0.34}] [expr {$y + 0.085}]
+rect nsc [expr {$x_left + 0.42}] [expr {$y - 0.085}] [expr {$x_right - 0.42}] [expr {$y + 0.085}]
+foreach x $line(vdd_strips) { mcon_at $x $y }
 set y $line(vss)
 box values [expr {$x_left + 0.42}]um [expr {$y - 0.085}]um [expr {$x_right - 0.42}]um [expr {$y + 0.085}]um
 sky130::subconn_draw
