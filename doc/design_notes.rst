@@ -316,8 +316,10 @@ starve current at tt, ss and ff (``v(vbp)`` at 20 MHz against 1 kHz in the
 same bench, scratch), about 90 degrees late. Near the trimmed code the unit
 delay goes about as I^-0.5 at ss and I^-0.6 at tt (code steps and range in
 ``dline``). A gain of 0.1 then moves the 1750 ps span at ss by about 2 ps pp
-under 100 mV pp of ripple, a fifth of the 9.9 ps that the ripple row leaves
-there. The same chain gives about 69 ps pp for the fault's gain at tt,
+under 100 mV pp of ripple, a fifth of the 11.3 ps that the ripple row leaves
+there (38.7 against 50 ps), and about all of the 2.2 ps that it leaves at ss
+devices, 1.62 V and 85 C. The bypass fractions were measured with the
+earlier 3.5 um PMOS diode. The same chain gives about 69 ps pp for the fault's gain at tt,
 against the 72.7 ps pp that ``ripple`` measured with it.
 
 Pulse width with the PMOS-starved mux
@@ -396,7 +398,8 @@ Layout of mt_core
 ``layout/mt_core.tcl`` places the kit's device generators and draws its own
 straight wires. The line is one row at a 5.4 um cell pitch along the top
 edge, with each starve device folded into two fingers under its input device,
-one n-well with a shared n-tap, and a p-tap strip with the VSS rail. The
+one n-well with two n-taps (below the starve devices and between them and
+the input devices), and a p-tap strip with the VSS rail. The
 balance devices on ``mid`` and the divider-input copies sit beside their
 nodes. ``calmux`` sits beside ``d7`` and returns its output to ``tap0`` on
 metal4, so ``tap0`` carries the return wire and taps 1 to 7 are equal within
@@ -406,9 +409,9 @@ below is one active row in common-centroid order about the bit-0 unit,
 inside a ring of dummies, with the leg units among the switched ones. Its
 cascode and bypass capacitors fill the space under the line.
 
-Extracted wiring (``signoff extract``, capacitance only): 4.2 fF on each
-cell's ``mid``, 2.0 fF on each starve node, 4.1 fF on each of taps 1 to 7,
-10.0 fF on ``tap0``, 58 fF on ``vbp`` (8.7 fF of it to VSS, 37 fF to VDD)
+Extracted wiring (``signoff extract``, capacitance only): 4.6 fF on each
+cell's ``mid``, 3.3 fF on each starve node, 4.4 fF on each of taps 1 to 7,
+10.6 fF on ``tap0``, 71 fF on ``vbp`` (8.5 fF of it to VSS, 45 fF to VDD)
 and 97 fF on ``vbn``. Diffusion strips are contacted in metal1 only at the
 end where their link leaves, and the gate straps and the ``mid`` runner are on
 li. Their series resistance is not in the extraction.
@@ -427,8 +430,10 @@ locked corners, outside CI: ss devices at 1.98 V and -40 C (slow and cold at
 high supply), ff devices at 1.62 V and 85 C (fast and hot at low supply), and
 the passives against the devices (ss with low resistors and capacitors, ff
 with high ones). Every block worked at every crossing, and no row of these
-two benches missed. ``top`` was not run at the crossings.
-Figures are from the extracted core.
+two benches missed. ``top`` was not run at these crossings. The crossing of
+ss devices with 1.62 V and 85 C is judged in CI by its own row (next
+note). Figures are from the extracted core, and the ripple-terms split was
+not run at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -437,37 +442,130 @@ Figures are from the extracted core.
      - Code nearest 250 ps, codes spare
      - Unit delay at code 8, rise / fall (ps)
      - Pulse width at code 8 (unit delays)
-     - Ripple span (ps pp)
-     - DAC and stages terms, rise (ps)
+     - Ripple span, rise / fall (ps pp)
    * - ss, 1.98 V, -40 C, passives high
-     - 9, 6
-     - 266 / 272
-     - 7.63
-     - 8.4
-     - -3.7, +8.4
-   * - ff, 1.62 V, 85 C, passives low
      - 8, 7
-     - 244 / 251
-     - 7.94
-     - 20.2
-     - -6.1, -6.5
+     - 248 / 253
+     - 7.93
+     - 13.1 / 13.9
+   * - ff, 1.62 V, 85 C, passives low
+     - 7, 7
+     - 234 / 240
+     - 8.25
+     - 14.6 / 16.6
    * - ss, 1.62 V, -40 C, passives low
-     - 9, 6
-     - 258 / 258
-     - 8.18
-     - 39.0
-     - -3.8, -30.9
+     - 7, 7
+     - 242 / 243
+     - 8.55
+     - 35.7 / 37.7
    * - ff, 1.98 V, 85 C, passives high
-     - 9, 6
-     - 260 / 273
-     - 7.46
-     - 26.0
-     - -9.7, +25.6
+     - 8, 7
+     - 250 / 261
+     - 7.72
+     - 27.2 / 29.4
 
-The rise and fall at code 8 differ by 5 % with ff devices and high
+The rise and fall at code 8 differ by 4 % with ff devices and high
 passives, against the 3 % that the plan allows a unit delay. Its cause was
 not studied, and the trimmed delay at that crossing is judged by no bench,
-because ``top`` runs only at the locked corners.
+because ``top`` runs only at the locked corners and at ss devices, 1.62 V
+and 85 C (by hand, next note).
+
+Ripple at ss devices, 1.62 V and 85 C
+-------------------------------------
+
+At ss devices, 1.62 V and 85 C, with resistors and capacitors high, the
+search of ``ripple`` picked code 14 of 15, and the span moved 57.1 and
+63.6 ps pp (rise, fall) against the 50 ps of the ripple row, while tt devices
+at the same supply and temperature held at 37.3 ps (landed design). The locked corners take ss
+devices cold only, and the crossings above took them at 1.98 V only. The
+ripple-terms split at the crossing put -52.7 and -59.8 ps of it in the
+stages, -1.6 and -1.5 ps in the DAC and mirror and nothing in the reference,
+and ``VDD - vbp`` moved by only 6.4 mV pp (``ripple_terms`` through
+``signoff sim`` with ``--at temp=85``).
+
+The cause is the starve device's headroom. During the starved rise the
+input device's gate is at 0 V, so it works as a common-gate stage and holds
+its source a gate-source drop above 0 V. That drop includes the body effect
+of a source 0.5 V below its well, and at this crossing it was 1.1 V, which
+left the starve device 0.50 V against a saturation voltage of 0.51 V, and
+0.34 V by the time the tap crossed mid-supply (one cell probed at code 14,
+scratch). Its current then followed its drain voltage, and with it the
+supply, at 0.7 to 1.7 times its current per volt. With ideal current
+sources in place of the starve devices, the line's static d ln span /
+d ln VDD at the crossing was +0.05 and +0.10 (rise, fall), against -0.63
+and -0.54 with the devices (scratch). The hot, slow line needs more
+current at a higher overdrive than the cold one, so the saturation voltage
+is highest here, at the lowest supply.
+
+The fix widens every starve device to 24 um (two fingers of 12 um) and
+every input device to 7.8 um, in the cells, the muxes and the half cell of
+``mt_pwc``. The wider starve device saturates at 0.40 V for the same
+current, and the wider input device holds its source a little lower, so at
+the crossing the starve device keeps 0.50 V against 0.40 V through most of
+the edge (scratch probe at code 13). The DAC's PMOS diode went from 3.5 to
+5.8 um with them, which puts the starve current at 4.1 times the leg's and
+keeps the code range centred at tt (34.5 % at the slow end, 35.1 % at the
+fast end, ``dline``). The taller cell put the input devices more than 15 um
+from the line's n-tap (LU.3), so a second n-tap runs between the starve and
+input rows. Other levers were measured and not taken. Wider pull-downs
+slowed the line and moved ss further negative, a regular-Vt input device of
+0.15 um made the slopes at ss two to three times steeper, and a 0.6 um
+starve device took ff to 42 ps (scratch).
+
+.. list-table:: Attempts at the ripple row at ss devices, 1.62 V and 85 C
+   :header-rows: 1
+
+   * - Attempt
+     - Starve, input, diode width (um)
+     - ss, 1.62 V, 85 C (code)
+     - ss
+     - tt
+     - ff
+   * - 0
+     - 12, 6, 3.5 (as landed)
+     - 57.1 / 63.6 (14)
+     - 40.1
+     - 11.0
+     - 24.4
+   * - 1
+     - 24, 7.2, 6.3 (scratch)
+     - 41.6 / 46.6 (13)
+     - 39.0
+     - 13.4
+     - 29.1
+   * - 2
+     - 24, 7.8, 5.6 (scratch)
+     - 37.9 / 43.2 (12)
+     - 37.1
+     - 9.1
+     - 30.2
+   * - 3
+     - 24, 7.8, 5.6 (drawn)
+     - 40.1 / 45.1 (12)
+     - 39.6
+     - 11.6
+     - 28.4
+   * - 4
+     - 24, 7.8, 5.8 (drawn, taken)
+     - 43.0 / 47.8 (13)
+     - FIGURE_SS
+     - FIGURE_TT
+     - FIGURE_FF
+
+Each attempt is the ``ripple`` bench's own deck, span pp in ps, worse edge
+at the locked corners. The scratch attempts edit the device sizes in the
+extracted netlist of the landed core, so they keep its wiring. The drawn
+attempts are the redrawn core through ``signoff sim``. Attempt 3 left only
+1.1 % of the code range spare at tt (31.1 % at the slow end), so the diode
+was widened to 5.8 um, which moved the crossing's search from code 12 to
+code 13 and its span to 47.8 ps. The span at this crossing depends on the
+code that the search lands on, since a higher code runs the starve device at
+a higher overdrive.
+
+``top`` at the crossing (``signoff sim signoff/mautap.toml top --corner ss
+--at temp=85``, by hand) ended the search on code 13 after 1.729 us, with
+unit delays of 243.1 to 243.5 ps on the worst pulses, a chip pulse of
+2133 ps, eight steps and a first sidelobe of -25.43 dBc.
 
 Pulse width
 -----------
@@ -484,9 +582,9 @@ carries one more NMOS gate of 1.3/0.15 um, about 2 fF. In scratch runs of the
 line fixture without ripple, at code 6 and ff, the pulse went from 7.56 to
 7.66 unit delays with one 0.65 um gate a node and to 7.76 with two, and with
 the 1.3 um gate it is 8.48 unit delays (2068 ps) at ss and code 12. The
-starve devices of the chain's cells were also split into two 6 um fingers
-as in the drawn line, which shortened the pulse at ff to 7.51 unit delays, so
-the chain keeps one 12 um device.
+starve devices of the chain's cells were also split into two fingers as in
+the drawn line, which shortened the pulse at ff to 7.51 unit delays, so the
+chain keeps each starve device in one finger.
 
 .. list-table:: Attempts at the chip pulse width row (1840 to 2160 ps)
    :header-rows: 1
@@ -922,8 +1020,8 @@ The first cut of the bench used the schematic ``mt_dcell`` with the drawn
 cell's wiring added. Its stages were 3 % faster than the line's middle
 stages at ss (235.2 and 235.6 ps against 242 and 243 ps on rise and fall,
 without mismatch), and the agreement row was missed at ss (3.9 to 5.6 %).
-The schematic draws each starve device as one 12 um finger, while the layout
-has two 6 um fingers. With the two fingers merged into one in a copy of the
+The schematic draws each starve device as one finger, while the layout has
+two. With the two fingers merged into one in a copy of the
 drawn cell, its stages gave 235.2 and 235.6 ps again, so the finger split
 alone accounts for the difference. Fix: the bench uses the drawn cell. Note
 that ``mt_pwc`` still simulates the schematic cell, so a drawn pulse-width
