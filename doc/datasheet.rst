@@ -140,7 +140,8 @@ Operating conditions
 
 The corners of characterisation are tt (1.8 V, 27 C), ss (1.62 V, -40 C,
 resistors and capacitors high) and ff (1.98 V, 85 C, resistors and
-capacitors low). The testbenches drive ``clk``, ``rst_n`` and ``in`` through
+capacitors low). The ripple row is also judged at ss devices, 1.62 V and
+85 C. The testbenches drive ``clk``, ``rst_n`` and ``in`` through
 50 ohm with 100 ps edges and put 100 mV pp of 20 MHz ripple on ``VDD``.
 
 Calibration
@@ -174,10 +175,10 @@ The search starts when ``rst_n`` is released and runs on ``clk``.
      - The logic's clock is gated off until the next reset
 
 The final code is held 143 cycles (2.29 us) after reset release and ``done``
-rises two cycles later. The target count is 66, the count of a ring whose
-unit delay is half an ss code step below 250 ps (242.5 ps) with the ss mux
-delay measured on the extracted line (1.04 unit delays, against 1.14 at tt
-and 1.20 at ff). The count is
+rises two cycles later. The target count is 66. With the ss mux delay
+measured on the extracted line (1.06 unit delays, against 1.14 at tt and
+1.18 at ff) it is the count of a ring whose unit delay is 241.0 ps, about
+half an ss code step (14.1 ps) below 250 ps. The count is
 taken on rising edges of ``ring_div`` only, so one count is about 1.5 % of
 the unit delay.
 
@@ -194,9 +195,9 @@ are taken over the three corners, with the corner in parentheses, and typ
 is tt. The ``top``, ``dline``, ``ripple``, ``iref``, ``mismatch``, ``model``
 and flow figures come from the clean-clone CI run of ``make check`` recorded
 in the design notes ("Sign-off cost").
-On the rising edge the steps between adjacent codes are 11.5 to 13.7 ps at
-tt and 13.5 to 16.6 ps at ss. At ff they are uneven, 5.0 to 16.4 ps, but
-the delay still falls at every code (``sweep``, extracted core).
+On the rising edge the steps between adjacent codes are 10.9 to 12.3 ps at
+tt, 13.0 to 14.7 ps at ss and 8.6 to 10.8 ps at ff (``sweep``, extracted
+core).
 
 .. list-table::
    :header-rows: 1
@@ -210,44 +211,44 @@ the delay still falls at every code (``sweep``, extracted core).
      - Limit
      - Source
    * - Unit delay after the search, worst pulse of each edge
-     - 236.6 (ff)
-     - 243.4 to 249.1
-     - 249.1 (tt)
+     - 240.4 (ff)
+     - 242.0 to 246.8
+     - 254.1 (ff)
      - ps
      - 230 to 270
      - ``top``, extracted core
    * - Mean unit delay after the search, rise / fall
-     - 238.5 / 250.4 (ff)
-     - 244.0 / 249.5
-     - 243.1 / 243.6 (ss)
+     - 241.7 / 252.7 (ff)
+     - 243.6 / 248.5
+     - 244.1 / 245.1 (ss)
      - ps
      -
      - ``top``, extracted core
    * - Code found by the search
-     - 6 (ff)
-     - 9
-     - 12 (ss)
+     - 5 (ff)
+     - 8
+     - 11 (ss)
      -
      -
      - ``top``, extracted core
    * - Search holds its final code, from reset release
-     - 1.729 (tt)
-     - 1.729
-     - 2.290 (ss, ff)
+     - 1.729 (ss, ff)
+     - 2.290
+     - 2.290 (tt)
      - us
      - at most 2.4
      - ``top``, extracted core
    * - Chip pulse at ``tap0``, worst pulse
-     - 1888 (ff)
-     - 1988
-     - 2104 (ss)
+     - 1909 (ff)
+     - 1979
+     - 2127 (ss)
      - ps
      - 1840 to 2160
      - ``top``, extracted core
    * - First envelope sidelobe, worst pulse
-     - -25.43 (ss)
-     - -25.41
-     - -25.40 (ff)
+     - -25.53 (ss)
+     - -25.49
+     - -25.46 (ff)
      - dBc
      - at most -24
      - ``top``, extracted core
@@ -259,23 +260,23 @@ the delay still falls at every code (``sweep``, extracted core).
      - exactly 8
      - ``top``, extracted core
    * - Envelope full scale above rest
-     - 692.3 (ff)
-     - 706.1
-     - 706.1 (tt)
+     - 692.1 (ff)
+     - 706.2
+     - 706.2 (tt)
      - mV
      -
      - ``top``, extracted core
    * - Rest level of ``env`` from mid-rail
      - 12.1 (tt)
      - 12.1
-     - 16.6 (ss)
+     - 16.7 (ss)
      - mV
      - at most 30
      - ``top``, extracted core
    * - Average power, 124.8 MHz PRF, ring open
-     - 0.730 (ss)
-     - 1.054
-     - 1.618 (ff)
+     - 0.773 (ss)
+     - 1.159
+     - 1.838 (ff)
      - mW
      - at most 1.2 at tt
      - ``top``, extracted core
@@ -287,37 +288,44 @@ the delay still falls at every code (``sweep``, extracted core).
      -
      - ``flow``, routed, tt Liberty
    * - DAC code range about 250 ps, each end and edge, at tt
-     - 32.0
+     - 34.5
      -
-     - 50.1
+     - 38.1
      - %
      - at least 30
      - ``dline``, extracted core
    * - Unit delay error at code 8, rise / fall
-     - -13.8 / -9.8 (ff)
-     - +2.8 / +5.3
-     - +23.6 / +23.9 (ss)
+     - -15.9 / -12.9 (ff)
+     - -2.7 / -0.7
+     - +15.1 / +15.6 (ss)
      - %
      -
      - ``dline``, extracted core
    * - Code step, rise
-     - 10.7 (ff)
-     - 13.0
-     - 15.9 (ss)
+     - 10.0 (ff)
+     - 11.7
+     - 14.1 (ss)
      - ps
      -
      - ``dline``, extracted core
    * - Code nearest 250 ps without ripple, codes spare
      - 5, 5 (ff)
-     - 9, 6
-     - 12, 3 (ss)
+     - 8, 7
+     - 11, 4 (ss)
      -
      - at least 2 spare
      - ``dline``, extracted core
    * - Tap span under 100 mV pp, 20 MHz ripple, worse edge
-     - 11.0 (tt)
-     - 11.0
-     - 40.1 (ss)
+     - 11.9 (tt)
+     - 11.9
+     - 38.7 (ss)
+     - ps pp
+     - at most 50
+     - ``ripple``, extracted core
+   * - The same at ss devices, 1.62 V, 85 C, code 13
+     -
+     -
+     - 47.8
      - ps pp
      - at most 50
      - ``ripple``, extracted core
@@ -344,36 +352,36 @@ the delay still falls at every code (``sweep``, extracted core).
      - ``iref``, extracted core
    * - Tap delay mismatch, sigma / mean over 30 draws, rise / fall
      -
-     - 2.4 / 2.1
+     - 2.7 / 2.2
      -
      - %
      - at most 5
      - ``mismatch``, extracted core
    * - First sidelobe, 95th percentile of 1000 draws, worse sample
-     - -25.99 (ss)
-     - -25.65
-     - -25.34 (ff)
+     - -25.93 (ss)
+     - -25.70
+     - -25.42 (ff)
      - dBc
      - at most -24
      - ``model``
    * - Model tap span against the transistors', worse edge and sample
-     - 1.30 (tt)
-     - 1.30
-     - 2.05 (ss)
+     - 2.91 (ff)
+     - 3.33
+     - 3.60 (ss)
      - %
      - at most 5
      - ``model``
    * - Stage delay mismatch, sigma / mean, 40 drawn cells
-     - 1.27 (ss)
-     - 1.29 to 1.44
-     - 1.52 (ff)
+     - 1.27 (ff)
+     - 1.28 to 1.30
+     - 1.56 (ss)
      - %
      -
      - ``model`` block simulation, extracted cell
    * - Jitter of one stage edge, rms (estimate from ``.noise``)
-     - 419 (ss)
-     - 663 to 715
-     - 715 (tt)
+     - 404 (ss)
+     - 699 to 753
+     - 783 (ff)
      - fs
      -
      - ``model`` block simulation, extracted cell
@@ -386,7 +394,7 @@ the delay still falls at every code (``sweep``, extracted core).
      - ``flow``, worst of slow and fast with a 5 % derate
    * - ``mt_core`` area
      -
-     - 7964
+     - 8991
      -
      - um2
      -
@@ -418,21 +426,23 @@ folders of the benches named, and the layout's picture by
 .. figure:: mt_core_layout.png
 
    Layout of ``mt_core``: the delay line and muxes in one row along the
-   top, the DAC's common-centroid array below (7964 um2).
+   top, the DAC's common-centroid array below (8991 um2).
 
 Open items
 ----------
 
-Every row of the specification is met at every corner where it applies.
-Two stretch rows, which gate nothing, are missed: the unit delay within 4 %
-of 250 ps (240 to 260 ps) at ff, where the worst pulse reaches 236.6 ps,
-and the sidelobe at or below -25.5 dBc at ff, where the model gives
--25.34 dBc. At ff the first and last stages of the line are shorter
-than the others, which sets most of that sidelobe.
+Every row of the specification is met at every corner where it applies,
+and the ripple row also at ss devices, 1.62 V and 85 C, where the span
+moves 47.8 ps pp against 50. The unit delay after the search is within the
+4 % stretch row (240 to 260 ps) at every corner. One stretch row, which
+gates nothing, is missed: the sidelobe at or below -25.5 dBc at ff, where
+the model gives -25.42 dBc. At ff the first and last stages of the line
+are shorter than the others, which sets most of that sidelobe.
 
-The ``top`` bench takes about 25 CPU minutes a corner, and the whole
-sign-off took 31.7 minutes on 8 cores and 55.2 minutes on two. The code step at ss is 16 ps (6.4 % of
-250 ps), above the plan's 6 % but within the rows. The jitter is an estimate
+The ``top`` bench took 43 to 47 CPU minutes a corner in the last
+clean-clone CI, and the whole sign-off 53.0 minutes on six cores and 104.0
+minutes on two, on a machine that ran about 1.8 times slower than at the
+run before (31.7 and 55.2 minutes). The jitter is an estimate
 from ``.noise`` at one operating point, because ngspice has no periodic noise
 analysis. ``mt_pwc``, ``mt_summer``, ``mt_iref`` and ``mt_div2`` are not
 drawn and are simulated from their schematics with estimated wire loads.

@@ -548,12 +548,12 @@ starve device took ff to 42 ps (scratch).
    * - 4
      - 24, 7.8, 5.8 (drawn, taken)
      - 43.0 / 47.8 (13)
-     - FIGURE_SS
-     - FIGURE_TT
-     - FIGURE_FF
+     - 38.7
+     - 11.9
+     - 28.3
 
 Each attempt is the ``ripple`` bench's own deck, span pp in ps, worse edge
-at the locked corners. The scratch attempts edit the device sizes in the
+at the locked corners (attempt 4 from the CI run of ``signoff/mautap.toml``). The scratch attempts edit the device sizes in the
 extracted netlist of the landed core, so they keep its wiring. The drawn
 attempts are the redrawn core through ``signoff sim``. Attempt 3 left only
 1.1 % of the code range spare at tt (31.1 % at the slow end), so the diode
@@ -566,6 +566,13 @@ a higher overdrive.
 --at temp=85``, by hand) ended the search on code 13 after 1.729 us, with
 unit delays of 243.1 to 243.5 ps on the worst pulses, a chip pulse of
 2133 ps, eight steps and a first sidelobe of -25.43 dBc.
+
+The record of ``make search-ends`` was made with the earlier line and was
+not run again. The slowest ring that a search can visit is now code 0 at
+this crossing, 441 and 447 ps a unit delay (``sweep`` with ``--at
+temp=85``, by hand), a ``ring_div`` period of about 14.3 ns with the ss mux
+factor, and the fastest is code 15 at ff, 139 and 143 ps, about 4.6 ns.
+Both lie inside the 3.7 to 16 ns that the ``logic`` bench covers.
 
 Pulse width
 -----------
@@ -921,78 +928,78 @@ of the extracted core and cells and the schematic ``mt_iref``, ``mt_pwc``,
      - Jitter (fs, estimate)
    * - tt
      - 1
-     - -25.73
-     - 1.30 / 0.43
-     - 9
-     - 251.4 / 254.3
-     - 2045
-     - 1.29
-     - -0.01 / -0.05, -0.07
-     - 54 / 51
-     - 713
+     - -25.70
+     - 3.33 / 2.32
+     - 8
+     - 240.0 / 246.3
+     - 1976
+     - 1.28
+     - +0.01 / -0.06, -0.09
+     - 55 / 50
+     - 753
    * - tt
      - 2
-     - -25.65
-     - 0.91 / 0.76
-     - 9
-     - 246.3 / 250.5
-     - 2013
-     - 1.44
-     - -0.03 / -0.02, -0.08
-     - 53 / 51
-     - 660
+     - -25.83
+     - 2.56 / 2.48
+     - 8
+     - 244.0 / 250.0
+     - 2018
+     - 1.30
+     - -0.04 / +0.03, -0.09
+     - 55 / 49
+     - 699
    * - ss
      - 1
-     - -25.99
-     - 2.00 / 1.07
-     - 12
-     - 253.1 / 250.7
-     - 2140
-     - 1.38
-     - -0.32 / -0.35, -0.49
-     - 73 / 61
-     - 445
+     - -25.93
+     - 3.42 / 2.56
+     - 10
+     - 254.8 / 257.0
+     - 2181
+     - 1.56
+     - -0.29 / -0.34, -0.53
+     - 76 / 59
+     - 450
    * - ss
      - 2
-     - -26.02
-     - 1.81 / 1.65
-     - 12
-     - 248.6 / 247.1
-     - 2110
-     - 1.27
-     - -0.31 / -0.35, -0.51
-     - 75 / 62
-     - 419
-   * - ff
-     - 1
-     - -25.41
-     - 1.40 / 0.24
-     - 6
-     - 244.8 / 254.0
-     - 1938
+     - -26.18
+     - 3.60 / 3.39
+     - 11
+     - 245.7 / 247.0
+     - 2124
      - 1.34
-     - +0.19 / +0.15, +0.14
-     - 48 / 45
-     - 666
+     - -0.32 / -0.35, -0.55
+     - 73 / 60
+     - 404
+   * - ff
+     - 1
+     - -25.42
+     - 2.91 / 1.95
+     - 4
+     - 248.5 / 261.0
+     - 1974
+     - 1.36
+     - +0.22 / +0.17, +0.13
+     - 44 / 44
+     - 783
    * - ff
      - 2
-     - -25.36
-     - 1.04 / 0.54
-     - 6
-     - 241.0 / 251.4
-     - 1919
-     - 1.49
-     - +0.19 / +0.19, +0.17
-     - 48 / 44
-     - 639
+     - -25.58
+     - 2.13 / 1.24
+     - 5
+     - 241.5 / 252.1
+     - 1931
+     - 1.27
+     - +0.15 / +0.17, +0.15
+     - 48 / 45
+     - 676
 
 The sidelobe row is met at every corner and sample. The stretch row of
--25.5 dBc is met at tt and ss and missed at ff, where the nominal sidelobe
-is already -25.53 to -25.56 dBc. The largest term there is the spread of
+-25.5 dBc is met at tt and ss and missed at ff in sample 1, where the
+nominal sidelobe is -25.57 dBc. The largest term there is the spread of
 the line's own stages, chiefly its short first and last rising stages (see
 "Ends of the line" below). With every stage at its edge's mean delay, sample
 1 at ff gave -26.18 dBc in the bench's first runs, before the gate loads of
-``mt_pwc`` (model, same inputs otherwise). Mismatch is 1.3 to 1.5 % per
+``mt_pwc`` (model, same inputs otherwise). Mismatch is 1.3 to 1.6 % per
 stage against the 3.5 % that the plan allows. In those first runs each run
 took at most 5.6 minutes at ss with both samples side by side on a loaded
 machine: ``line`` 223 to 260 s, ``cells`` 55 to 57 s, ``noise`` 20 to 21 s
@@ -1004,8 +1011,8 @@ With it, the model bench at tt gave +0.056 and +0.080 on the rising edge for
 the two samples, against -0.007 and -0.030 without it, and ``ripple`` at tt
 gave 72.7 ps pp, which fails the ripple row. The sidelobe percentile was
 -25.65 to -25.73 dBc with and without it, because ripple scales all stages
-together. A rerun of the model bench at tt with the current design gave the
-same figures, and on the falling edge -0.053 and -0.069 with the fault
+together. A rerun of the model bench at tt, with the line before its starve
+and input devices were widened, gave the same figures, and on the falling edge -0.053 and -0.069 with the fault
 against -0.049 and -0.019 without it. The model takes only the part of the
 span's response in phase with the supply, and with the fault the starve
 current's ripple lags the supply by about 100 degrees (estimated from the
@@ -1062,8 +1069,10 @@ beside the sum of the processes.
 Before: a clean clone of the landed design, ``.ci/run`` with an empty HOME
 pinned to five cores while three validation runs of ``top`` shared the
 machine, took 61.7 minutes with SIGNOFF PASS on both configurations. After:
-the clean-clone run of this version pinned to six cores, recorded under
-"Bench limits" below.
+the clean-clone run pinned to six cores, recorded under "Bench limits"
+below. The last column is the clean-clone run after the line's starve and
+input devices were widened, on a machine that ran about 1.8 times slower
+(also under "Bench limits").
 
 .. list-table::
    :header-rows: 1
@@ -1072,54 +1081,67 @@ the clean-clone run of this version pinned to six cores, recorded under
      - Count
      - CPU minutes before
      - CPU minutes after
+     - CPU minutes, wider line, slower machine
    * - ``top``
      - 3
      - 73.7 (23.1 to 25.9 each)
      - 76.2 (24.1 to 26.8 each)
+     - 135.6 (42.9 to 46.6 each)
    * - ``ripple`` in ``signoff/mt_core.toml``
      - 3
      - 26.7
      - 6.7
+     - 12.2
    * - ``ripple`` in ``signoff/mautap.toml``
      - 3
      - 22.3
      - 7.0
+     - 15.8 (with the crossing's row)
    * - ``ripple`` rerun by ``iref_filter_to_vss``
      - 3
      - 17.1
+     - none
      - none
    * - ``iref``, and its rerun by ``iref_filter_to_vss``
      - 3 + 3
      - none
      - 0.1
+     - 0.2
    * - ``model``
      - 6
      - 14.0
      - 8.6
+     - 16.5
    * - ``dline``, and its rerun by ``iref_resistor_half_length``
      - 3 + 1
      - 11.5
      - 6.9
+     - 13.2
    * - ``mismatch``
      - 30
      - 8.8
      - 6.1
+     - 8.9
    * - Logic flow (OpenROAD, Yosys, KLayout)
      - 1
      - 2.1
      - 2.2
+     - 4.3
    * - DRC, LVS, extraction, layout, logic, pytest
      -
      - 1.1
      - 0.9
+     - 2.1
    * - Seen process by process
      -
      - 177.2
      - 114.6
+     - 208.7
    * - The command's own total
      -
      - 178.6
      - 116.1
+     - 210.4
 
 CPU time was read on a shared machine in both runs, and it rises when
 simulations compete for the caches, so a run's figure moves by some 10 to
@@ -1360,3 +1382,17 @@ the documents after it): 31.7 minutes,
 118.6 CPU minutes, SIGNOFF PASS on both configurations, 150 tests passed,
 and every figure the same as in the six-core run. The budgets of 45 and
 100 minutes are met.
+
+After the line's starve and input devices were widened, the sign-off was
+run the same way, from two clean clones at the same time with an empty HOME
+and a read-only copy of shared/ beside each. Pinned to cores 2 to 7 after
+its first minute, ``bash .ci/run`` took 53.0 minutes (210.4 CPU minutes).
+Pinned to cores 0 and 1, it took 104.0 minutes (202.4 CPU minutes). Both
+gave SIGNOFF PASS on both configurations, and 150 tests passed. Both are
+over the budgets of 45 and 100 minutes, and within the landing's 120. The
+machine ran about 1.8 times slower than in the runs above. The logic flow,
+whose design and tools did not change, took 4.3 and 3.7 CPU minutes against
+2.2, and ``top`` at tt, run at the same time on two otherwise idle cores,
+took 43.2 CPU minutes for the earlier line and 44.6 for the widened one,
+against 24 to 27 minutes a corner in the runs above. The row at ss devices,
+1.62 V and 85 C adds one ``ripple`` run of about 4 CPU minutes.

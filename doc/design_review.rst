@@ -7,7 +7,8 @@ locked limits, and a second review added two cases about the envelope
 span of that circuit in a scratch copy and reviewed the revised plan (rows
 R1 to R20). A review of the built design, with a clean-clone CI read as a
 designer would and a timed piece of ``top``, gave rows T1 to T11, of which
-T5 and T10 are taken here. The table keeps each failing case that held for the plan, its
+T5 and T10 are taken here. Row C1 comes from a run at a crossing of the
+corners that no bench had covered. The table keeps each failing case that held for the plan, its
 severity, the fix, and the run that covers it with that run's latest result.
 Results name their bench. ``mt_core`` is simulated from its extracted layout
 in every bench, and the other blocks are schematics. Cases marked open are
@@ -30,9 +31,10 @@ listed in ``signoff/pending``.
      - Both inverters of ``mt_dcell`` are starved on both sides, and the
        reference exponent is chosen (0.73 to 0.86 at the three corners).
      - ``ripple`` at tt, ss and ff; ``dline`` static slope at VDD +-50 mV
-     - Met. Span 10.5, 40.0 and 24.2 ps pp at tt, ss and ff at the codes
-       nearest 250 ps (9, 12 and 5), extracted core. The stages are now
-       starved on the PMOS side only (rows R1 to R3).
+     - Met. Span 11.9, 38.7 and 28.3 ps pp at tt, ss and ff at the codes
+       nearest 250 ps (8, 11 and 5), and 47.8 ps at ss devices, 1.62 V and
+       85 C (row C1), extracted core. The stages are now starved on the
+       PMOS side only (rows R1 to R3).
    * - 2
      - A restoring stage balanced at tt splits rise and fall by 3 to 5 % each
        way at ss, which the ring cannot trim.
@@ -40,10 +42,10 @@ listed in ``signoff/pending``.
      - Every edge of ``mt_dcell`` has one NMOS-starved and one PMOS-starved
        transition.
      - ``dline`` per edge; ``top`` ``unit_delay_ps`` per edge at every corner
-     - Rise and fall at code 8 are 257 and 263 ps at tt, 309 and 310 ps at
-       ss, and 216 and 226 ps at ff (``dline``, extracted). After the search
-       (``top``) the worst pulses lie between 243.7 and 250.8 ps at tt,
-       239.7 and 240.3 ps at ss, and 234.2 and 245.5 ps at ff.
+     - Rise and fall at code 8 are 243 and 248 ps at tt, 288 and 289 ps at
+       ss, and 210 and 218 ps at ff (``dline``, extracted). After the search
+       (``top``) the worst pulses lie between 242.0 and 246.8 ps at tt,
+       242.1 and 242.7 ps at ss, and 240.4 and 254.1 ps at ff.
    * - 3
      - An unstarved calibration mux is outside the trim and pulls the trimmed
        delay to 236 ps at ss.
@@ -51,8 +53,9 @@ listed in ``signoff/pending``.
      - ``mt_mux`` is a starved tri-state inverter with the devices of
        ``mt_dcell``, so its delay is a fixed fraction m of the unit delay.
      - ``dline`` ring run at tt, ss and ff; ``top`` at ss and ff
-     - m is 1.14, 1.04 and 1.20 at tt, ss and ff on the extracted line.
-       The target count of ``mt_cal`` (66) uses the ss value, m = 1.04.
+     - m is 1.14, 1.06 and 1.18 at tt, ss and ff on the extracted line.
+       The target count of ``mt_cal`` (66) is the count of a 241.0 ps ring
+       with the ss value.
    * - 4
      - A linear current DAC gives unequal steps, a code 8 far from 250 ps and
        no spare code at ss.
@@ -60,10 +63,10 @@ listed in ``signoff/pending``.
      - Binary diode units switched on the DAC's input side, bits inverted,
        so the delay is linear in the code.
      - ``dline`` at tt (code range, mid-code error); ``dline`` at ss and ff
-     - Met at tt. Code range 32.1 to 50.0 % at both ends and edges, steps
-       13.0 and 13.7 ps, mid-code error +2.8 and +5.4 %. The DAC's units are
+     - Met at tt. Code range 34.5 to 38.1 % at both ends and edges, steps
+       11.7 and 12.2 ps, mid-code error -2.7 and -0.7 %. The DAC's units are
        now cascoded and switched by their cascode gates (row R2). ss trims
-       at code 12 and ff at code 5.
+       at code 11 and ff at code 5.
    * - 5
      - The trim budget left out the ripple and understated the count step,
        leaving 226.5 ps at tt.
@@ -71,8 +74,8 @@ listed in ``signoff/pending``.
      - Ripple added to the budget. ``unit_delay_ps`` is the worst of all
        pulses after the search, on each edge, over at least one ripple period.
      - ``top`` at every corner
-     - Met at every corner: 243.7 to 250.8 ps at tt (code 9), 239.7 to
-       240.3 ps at ss (code 12) and 234.2 to 245.5 ps at ff (code 6).
+     - Met at every corner: 242.0 to 246.8 ps at tt (code 8), 242.1 to
+       242.7 ps at ss (code 11) and 240.4 to 254.1 ps at ff (code 5).
    * - 6
      - A handshake after each window costs 2.42 us, and a count read one cycle
        after the window is still moving.
@@ -83,7 +86,7 @@ listed in ``signoff/pending``.
      - ``logic`` has 0 failures. The compare moved to three cycles after the
        window (final code at 143 cycles, 2.29 us), because at 16 ns the
        counter stopped only 52 ps before the compare. ``top`` holds the
-       final code 1.73 us after reset release at tt and 2.29 us at ss and
+       final code 2.29 us after reset release at tt and 1.73 us at ss and
        ff.
    * - 7
      - Codes 0 and 15 are never the answer on transistors.
@@ -101,7 +104,7 @@ listed in ``signoff/pending``.
      - Shared devices are sized for about 1 to 2 % each. The bench also
        prints the spread of adjacent-tap differences, ungated.
      - ``mismatch`` at tt
-     - Met. sigma/mean 2.4 % (rise) and 2.1 % (fall) over 30 draws
+     - Met. sigma/mean 2.7 % (rise) and 2.2 % (fall) over 30 draws
        (``signoff run``, extracted core).
    * - 9
      - The logic's power is missing from the power figure.
@@ -111,16 +114,17 @@ listed in ``signoff/pending``.
      - ``logic`` (no gated clock edge after done); ``flow`` power report
      - Clock gate checked in ``logic``. The kit's clock-gating cell is timed
        in the flow, and the logic draws 1.7 uW after ``done`` (``flow``,
-       tt Liberty) against 1.054 mW for the IP (``top``, tt).
+       tt Liberty) against 1.159 mW for the IP (``top``, tt).
    * - 10
      - A planted fault on a row of ``top`` costs about 35 CPU minutes.
      - Low
      - No planted fault aims at a row of ``top``.
      - CI wall time
      - The faults aim at ``dline`` (a reference resistor at half length),
-       ``ripple`` (the reference's output filter drawn to VSS), ``logic``
-       and the layout's LVS. ``top`` takes 39 to 40 minutes a corner with
-       six simulations side by side, over the plan (row R13).
+       ``iref`` (the reference's output filter drawn to VSS), ``logic``
+       and the layout's LVS. ``top`` took 43 to 47 CPU minutes a corner in
+       the last clean-clone CI, on a slower machine (design notes, "Bench
+       limits").
    * - 11
      - ``env`` is biased only through a resistive divider, so its average sits
        at mid-rail and the rest level before each pulse falls by about
@@ -130,7 +134,7 @@ listed in ``signoff/pending``.
        ``env`` to a decoupled mid-rail divider while every tap is low and opens
        before the first unit moves, so no charge leaves ``env`` during a pulse.
      - ``top`` row ``envelope_rest`` (at most 30 mV)
-     - Met. 13.0, 17.7 and 12.5 mV at tt, ss and ff (``top``).
+     - Met. 12.1, 16.7 and 12.2 mV at tt, ss and ff (``top``).
    * - 12
      - No figure checks the 2.0 ns chip pulse. A 1.6 ns pulse gives seven steps
        and a better sidelobe, so every row passes.
@@ -141,7 +145,7 @@ listed in ``signoff/pending``.
        ``envelope_steps`` (exactly 8)
      - The first ``top`` run at tt found this fault in the design itself:
        1.68 ns and seven steps, because the width cells lacked the divider
-       load. Now 1992, 2108 and 1873 ps at tt, ss and ff, with eight steps
+       load. Now 1979, 2127 and 1909 ps at tt, ss and ff, with eight steps
        (row R16).
    * - R1
      - A fully starved stage's delay does not go as VDD^(1-k), so the
@@ -161,7 +165,8 @@ listed in ``signoff/pending``.
        and diode give the leg room for one cascode. A 4 pF bypass ties
        ``vbp`` to VDD.
      - ``ripple`` DAC and mirror term; ``dline`` at every corner
-     - DAC and mirror term -12 ps at ss, -5 ps at tt and ff (rise, extracted).
+     - DAC and mirror term -3.9 ps at ss, -6.0 ps at tt and -4.2 ps at ff
+       (rise, extracted).
    * - R3
      - The stages sped up with VDD at ss and slowed down at ff.
      - High
@@ -169,28 +174,29 @@ listed in ``signoff/pending``.
        stays near 0.6 in d ln span / d ln VDD, and the input width centres
        it (design notes, "PMOS-starved stage").
      - ``ripple`` stages term at each corner
-     - Stages term -22, +3 and +24 ps at ss, tt and ff (rise, extracted).
+     - Stages term -28.5, +9.3 and +19.1 ps at ss, tt and ff (rise,
+       extracted). At ss devices, 1.62 V and 85 C see row C1.
    * - R4
      - ``ripple`` held code 8 at every corner.
      - High
      - ``ripple`` and ``dline`` find the code nearest 250 ps in their own
        runs by a binary search and hold it.
      - ``ripple`` and ``dline`` print the code
-     - Codes 9, 12 and 5 at tt, ss and ff (extracted).
+     - Codes 8, 11 and 5 at tt, ss and ff (extracted).
    * - R5
      - The static slope understates the 20 MHz response.
      - Medium
      - The budget is taken from ``ripple``, and the static slope of
        ``dline`` gates nothing.
      - ``ripple``
-     - Span 10.5, 40.0 and 24.2 ps pp at tt, ss and ff against 50 (extracted).
+     - Span 11.9, 38.7 and 28.3 ps pp at tt, ss and ff against 50 (extracted).
    * - R6
      - No spare codes at ss once extracted.
      - High
      - Range centred with six fixed units and a reference raised by 10 %, and
        an own row ``trim_spare_codes`` (at least 2).
      - ``dline`` at every corner
-     - Spare codes 6, 3 and 5 at tt, ss and ff (extracted).
+     - Spare codes 7, 4 and 5 at tt, ss and ff (extracted).
    * - R7
      - Rise and fall split and the pulse was 2240 ps at ss.
      - High
@@ -213,32 +219,31 @@ listed in ``signoff/pending``.
      - The PMOS-starved stage's own term is small enough at ff that the
        reference is filtered to a gain near zero.
      - ``ripple`` at ff
-     - Met at ff, 24.2 ps (extracted).
+     - Met at ff, 28.3 ps (extracted).
    * - R10
      - Three budgets added as magnitudes exceed the row.
      - Medium
      - The terms are printed signed, and the sum is judged by the row itself.
      - ``ripple`` terms
-     - At ss the DAC and stages terms are -12 and -22 ps (rise), and the span
-       is 40 ps.
+     - At ss the DAC and stages terms are -3.9 and -28.5 ps (rise), and the
+       span is 38.7 ps.
    * - R11
      - The ss step and the trim left one code spare at ss.
      - Medium
-     - Own row on the spare codes. The ss step is 16 ps (6.4 % of 250 ps),
-       above the 6 % budget of the plan.
+     - Own row on the spare codes.
      - ``dline`` at ss
-     - Spare codes 3 at ss. The step is open against the plan's budget, not
-       against a row.
+     - Spare codes 4 at ss. The ss step is 14.1 ps (5.6 % of 250 ps),
+       within the plan's 6 %.
    * - R12, R18
      - The ring arithmetic assumed m = 0.5, and a target from the tt step
        leaves the ss search slow.
      - Medium
-     - m is re-measured on the extracted line (1.04, 1.14 and 1.20 at ss,
-       tt and ff), and the target (66) is the count of 242.5 ps, half an ss
-       step below 250 ps, with the ss mux. A target of 65, worked out with
+     - m is re-measured on the extracted line (1.06, 1.14 and 1.18 at ss,
+       tt and ff), and the target (66) is the count of 241.0 ps, about half
+       an ss step below 250 ps, with the ss mux. A target of 65, worked out with
        tt's mux, ended the ss search on code 11 (260 ps).
      - ``dline`` ring; ``top`` unit delay; ``logic``
-     - See row 5. ss ends on code 12. The logic bench covers ring_div
+     - See row 5. ss ends on code 11. The logic bench covers ring_div
        periods up to 16 ns.
    * - R13
      - ``top`` exceeds its CPU bound.
@@ -253,8 +258,8 @@ listed in ``signoff/pending``.
        a lever, and a starve device next to the output was worse.
      - High
      - Starve device kept at the rail. Low-Vt starve devices (with the
-       diode) and wider inputs (6 and 3 um) move the stage's ss term from
-       -0.44 towards zero while ff stays under its budget.
+       diode) and wider inputs (now 7.8 and 3 um, row C1) move the stage's
+       ss term from -0.44 towards zero while ff stays under its budget.
      - ``ripple`` with its terms
      - See R3. Attempts are listed in the design notes ("Ripple row
        attempts").
@@ -271,7 +276,7 @@ listed in ``signoff/pending``.
      - ``mt_pwc`` drives an enabled copy of ``mt_mux`` with ``tap0``'s load
        before its width cells.
      - ``top`` rows ``chip_pulse_width`` and ``envelope_steps``
-     - Eight steps at every corner. Width 1992, 2108 and 1873 ps at tt, ss
+     - Eight steps at every corner. Width 1979, 2127 and 1909 ps at tt, ss
        and ff, after a gate load was added on each width node.
    * - R17
      - Starve devices and diode of different flavours double the ss step.
@@ -279,7 +284,7 @@ listed in ``signoff/pending``.
      - One flavour (low-Vt) and one length (0.5 um) for the diode and every
        starve device.
      - ``dline`` steps at every corner
-     - Steps 13.0, 16.0 and 10.6 ps at tt, ss and ff (rise, extracted).
+     - Steps 11.7, 14.1 and 10.0 ps at tt, ss and ff (rise, extracted).
    * - T5
      - ``top`` ran with trtol 1, the Sparse solver and device bypass. ngspice
        lowers trtol to 1 for the whole circuit when an XSPICE device is
@@ -308,5 +313,14 @@ listed in ``signoff/pending``.
        CPU of every run recorded.
      - CPU table in the design notes ("Sign-off cost"); clean-clone CI runs
        on 8 cores and pinned to two
-     - Met. A clean-clone CI took 31.7 minutes on 8 cores and 55.2 minutes
-       pinned to two, with 116 to 119 CPU minutes against 178.6 before.
+     - Met when it was built: a clean-clone CI took 31.7 minutes on 8 cores
+       and 55.2 minutes pinned to two, with 116 to 119 CPU minutes against
+       178.6 before. Missed on a machine that ran about 1.8 times slower:
+       53.0 minutes on six cores and 104.0 pinned to two.
+   * - C1
+     - At ss devices, 1.62 V and 85 C the span moved 63.6 ps pp, starve
+       devices near triode.
+     - High
+     - Starve devices 24 um, inputs 7.8 um, DAC diode 5.8 um.
+     - Own row ``ripple_span_slow_hot``
+     - Met, 47.8 ps (code 13).

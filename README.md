@@ -58,39 +58,46 @@ with its source.
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| First envelope sidelobe, worst pulse | at most -24 dBc | -25.41 | -25.43 | -25.40 | `top` | met |
-| Unit delay after the search, worst pulse | 230 to 270 ps | 243.4 to 249.1 | 240.6 to 240.7 | 236.6 to 247.6 | `top` | met |
-| Code found by the search | | 9 | 12 | 6 | `top` | |
-| Search holds its final code, from reset release | at most 2.4 us | 1.729 | 2.290 | 2.290 | `top` | met |
-| Chip pulse width at tap0, worst pulse | 1840 to 2160 ps | 1988 | 2104 | 1888 | `top` | met |
+| First envelope sidelobe, worst pulse | at most -24 dBc | -25.49 | -25.53 | -25.46 | `top` | met |
+| Unit delay after the search, worst pulse | 230 to 270 ps | 242.0 to 246.8 | 242.1 to 242.7 | 240.4 to 254.1 | `top` | met |
+| Code found by the search | | 8 | 11 | 5 | `top` | |
+| Search holds its final code, from reset release | at most 2.4 us | 2.290 | 1.729 | 1.729 | `top` | met |
+| Chip pulse width at tap0, worst pulse | 1840 to 2160 ps | 1979 | 2127 | 1909 | `top` | met |
 | Steps on the rising envelope | 8 | 8 | 8 | 8 | `top` | met |
-| Envelope rest level from mid-rail | at most 30 mV | 12.1 | 16.6 | 12.2 | `top` | met |
-| Average power, 124.8 MHz PRF, ring open | at most 1.2 mW at tt | 1.054 | 0.730 | 1.618 | `top` | met |
+| Envelope rest level from mid-rail | at most 30 mV | 12.1 | 16.7 | 12.2 | `top` | met |
+| Average power, 124.8 MHz PRF, ring open | at most 1.2 mW at tt | 1.159 | 0.773 | 1.838 | `top` | met |
 | Calibration logic power after `done` | printed | 0.0017 mW | | | `flow` | |
-| DAC code range about 250 ps, each end and edge | at least 30 % at tt | 32.1 to 50.1 | | | `dline` | met |
-| Unit delay error at code 8, rise / fall | printed | +2.8 / +5.3 % | +23.6 / +23.9 % | -13.8 / -9.8 % | `dline` | |
-| Code step, rise | | 13.0 ps | 15.9 ps | 10.7 ps | `dline` | |
-| Code nearest 250 ps without ripple, codes spare | at least 2 spare | 9, 6 | 12, 3 | 5, 5 | `dline` | met |
-| Tap span under ripple at that code, worse edge | at most 50 ps pp | 11.0 | 40.1 | 24.4 (24.6 in `signoff/mt_core.toml`) | `ripple` | met |
+| DAC code range about 250 ps, each end and edge | at least 30 % at tt | 34.5 to 38.1 | | | `dline` | met |
+| Unit delay error at code 8, rise / fall | printed | -2.7 / -0.7 % | +15.1 / +15.6 % | -15.9 / -12.9 % | `dline` | |
+| Code step, rise | | 11.7 ps | 14.1 ps | 10.0 ps | `dline` | |
+| Code nearest 250 ps without ripple, codes spare | at least 2 spare | 8, 7 | 11, 4 | 5, 5 | `dline` | met |
+| Tap span under ripple at that code, worse edge | at most 50 ps pp | 11.9 (12.1 in `signoff/mt_core.toml`) | 38.7 | 28.3 (28.0 in `signoff/mt_core.toml`) | `ripple` | met |
+| The same at ss devices, 1.62 V, 85 C (code 13) | at most 50 ps pp | | 47.8 | | `ripple` | met |
 | Reference supply gain at 20 MHz, d ln I / d ln VDD, into the DAC | at most 0.1 | 0.017 | 0.027 | 0.015 | `iref` | met |
-| Tap delay mismatch, sigma / mean over 30 draws, rise / fall | at most 5 % | 2.4 / 2.1 % | | | `mismatch` | met |
-| Sidelobe at the 95th percentile of 1000 draws, worse sample | at most -24 dBc | -25.65 | -25.99 | -25.34 | `model` | met; stretch -25.5 missed at ff |
-| Model span against transistors, worse edge and sample | at most 5 % | 1.30 | 2.05 | 1.35 | `model` | met |
+| Tap delay mismatch, sigma / mean over 30 draws, rise / fall | at most 5 % | 2.7 / 2.2 % | | | `mismatch` | met |
+| Sidelobe at the 95th percentile of 1000 draws, worse sample | at most -24 dBc | -25.70 | -25.93 | -25.42 | `model` | met; stretch -25.5 missed at ff |
+| Model span against transistors, worse edge and sample | at most 5 % | 3.33 | 3.60 | 2.91 | `model` | met |
 | Calibration logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` | met |
 | Logic flow: violations, setup and hold slack, worst of its slow and fast corners | 0, at least 0, at least 0 | 0, 0.210 ns, 0.110 ns | | | `flow` | met |
 | `mt_core` DRC errors, LVS | 0, match | 0, match | | | `signoff/mt_core.toml` | met |
 
 The mid-code error and the step are printed beside the rows and gate
 nothing. Every figure in the table comes from the clean-clone CI run of this
-version on six cores recorded in the design notes ("Sign-off cost"). d_cosim draws no current, so the
-logic's power after `done` comes from its flow and is printed beside the
-average power. The average power at tt is above the plan's budget of 1.0 mW
-and under the row's 1.2 mW. Its split over the blocks was not measured. Four
-crossings of the corners were run through `dline` and `ripple` by
-`make crossed`, and their rows held at every crossing (design notes,
-"Crossed corners"). `top` was not run at the crossings. `make search-ends`
-runs `top` with the search forced to each end of the code range, and its
-results are recorded in "Search from the ends of the code range".
+version recorded in the design notes ("Sign-off cost"). d_cosim draws no
+current, so the logic's power after `done` comes from its flow and is
+printed beside the average power. The average power at tt is above the
+plan's budget of 1.0 mW and under the row's 1.2 mW. Its split over the
+blocks was not measured. The ripple row is also judged at ss devices,
+1.62 V and 85 C, where the slow line needs the most current, by the own row
+`ripple_span_slow_hot`. `top` was run there by hand and trimmed to code 13
+with worst unit delays of 243.1 to 243.5 ps (design notes, "Ripple at ss
+devices, 1.62 V and 85 C"). Four more crossings of the corners were run
+through `dline` and `ripple` by `make crossed`, and their rows held at
+every crossing (design notes, "Crossed corners"). `top` was not run at
+those crossings. `make search-ends` runs `top` with the search forced to
+each end of the code range. Its record, "Search from the ends of the code
+range", was made with the line before its starve and input devices were
+widened and was not run again for this version.
 
 `dline` and `ripple` each find the code nearest 250 ps in their own runs
 without ripple, by a binary search on the bits and a check of the next code.
@@ -102,11 +109,11 @@ as the fitted span change for 100 mV pp and as d ln span / d ln VDD at
 20 MHz, rise / fall (extracted core, from the record "Terms of the tap span
 under supply ripple").
 
-| Term | tt, code 9 | ss, code 12 | ff, code 5 |
+| Term | tt, code 8 | ss, code 11 | ff, code 5 |
 |---|---|---|---|
-| Reference | +0.4 / +0.3 ps, +0.005 / +0.003 | +0.0 / -0.0 ps, +0.000 / -0.000 | -0.4 / -1.1 ps, -0.004 / -0.012 |
-| DAC and mirror | -5.3 / -4.8 ps, -0.056 / -0.049 | -3.1 / -3.4 ps, -0.031 / -0.033 | -5.1 / -5.6 ps, -0.055 / -0.058 |
-| Stages | +3.2 / -0.6 ps, +0.034 / -0.006 | -30.7 / -34.5 ps, -0.291 / -0.327 | +24.1 / +24.3 ps, +0.270 / +0.260 |
+| Reference | -0.1 / +1.2 ps, -0.001 / +0.012 | +0.1 / -0.0 ps, +0.001 / -0.000 | -0.0 / -0.3 ps, -0.001 / -0.004 |
+| DAC and mirror | -6.0 / -5.0 ps, -0.062 / -0.051 | -3.9 / -4.1 ps, -0.038 / -0.040 | -4.2 / -5.7 ps, -0.046 / -0.061 |
+| Stages | +9.3 / +3.6 ps, +0.098 / +0.037 | -28.5 / -32.1 ps, -0.269 / -0.302 | +19.1 / +27.2 ps, +0.220 / +0.302 |
 
 The full list of open items is `signoff/pending`, which CI prints.
 
@@ -145,9 +152,12 @@ make check
 ```
 
 `make check` is the test command. From a clean clone, `bash .ci/run` took
-31.7 minutes and 119 CPU minutes on 8 cores, and 55.2 minutes pinned to two
-cores (`taskset -c 0,1`) (design notes, "Bench limits"). About two thirds
-of the CPU goes to the three corners of `top`, about 25 CPU minutes each.
+53.0 minutes and 210 CPU minutes on six cores, and 104.0 minutes pinned to
+two cores (`taskset -c 0,1`), both at the same time on a machine that ran
+about 1.8 times slower than when the sign-off last met its budgets of 45 and
+100 minutes, with 31.7 and 55.2 minutes (design notes, "Bench limits").
+About two thirds of the CPU goes to the three corners of `top`, 43 to 47 CPU
+minutes each in that run.
 
 The model (`mautap/model.py`) needs only numpy. Its envelope spectrum is a
 closed-form sum of phasors, one per tap edge, and its percentile over the
