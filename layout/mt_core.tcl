@@ -823,10 +823,13 @@ rect metal2 [expr {$line(vbp_feed) - 0.15}] $vbp_y [expr {$line(vbp_feed) + 0.15
 set x_left [expr {$x_mode - 1.5}]
 set x_right [expr {$x_return + 3.0}]
 rect nwell $x_left [expr {$line(base) - 0.3}] $x_right [expr {$line(yi) + $input_h + 1.4}]
+proc ntap_strip {x0 x1 y} {
+    rect nsd [expr {$x0 + 0.3}] [expr {$y - 0.205}] [expr {$x1 - 0.3}] [expr {$y + 0.205}]
+    rect li [expr {$x0 + 0.34}] [expr {$y - 0.085}] [expr {$x1 - 0.34}] [expr {$y + 0.085}]
+    rect nsc [expr {$x0 + 0.42}] [expr {$y - 0.085}] [expr {$x1 - 0.42}] [expr {$y + 0.085}]
+}
 set y [expr {$line(base) + 0.3}]
-rect nsd [expr {$x_left + 0.3}] [expr {$y - 0.205}] [expr {$x_right - 0.3}] [expr {$y + 0.205}]
-rect li [expr {$x_left + 0.34}] [expr {$y - 0.085}] [expr {$x_right - 0.34}] [expr {$y + 0.085}]
-rect nsc [expr {$x_left + 0.42}] [expr {$y - 0.085}] [expr {$x_right - 0.42}] [expr {$y + 0.085}]
+ntap_strip $x_left $x_right $y
 box values [expr {$x_left + 0.42}]um [expr {$y - 0.085}]um [expr {$x_right - 0.42}]um [expr {$y + 0.085}]um
 sky130::mcon_draw
 hwire metal1 $xmin [expr {$bias_left - 1.0}] $y 0.3
@@ -834,11 +837,8 @@ hwire metal1 $xmin [expr {$bias_left - 1.0}] $y 0.3
 # a second n-tap between the starve and input rows, since the input devices
 # reach more than 15 um above the first. It is contacted where a VDD strip
 # crosses it.
-set y $line(tap)
-rect nsd [expr {$x_left + 0.3}] [expr {$y - 0.205}] [expr {$x_right - 0.3}] [expr {$y + 0.205}]
-rect li [expr {$x_left + 0.34}] [expr {$y - 0.085}] [expr {$x_right - 0.34}] [expr {$y + 0.085}]
-rect nsc [expr {$x_left + 0.42}] [expr {$y - 0.085}] [expr {$x_right - 0.42}] [expr {$y + 0.085}]
-foreach x $line(vdd_strips) { mcon_at $x $y }
+ntap_strip $x_left $x_right $line(tap)
+foreach x $line(vdd_strips) { mcon_at $x $line(tap) }
 set y $line(vss)
 box values [expr {$x_left + 0.42}]um [expr {$y - 0.085}]um [expr {$x_right - 0.42}]um [expr {$y + 0.085}]um
 sky130::subconn_draw
