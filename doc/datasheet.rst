@@ -177,8 +177,9 @@ The search starts when ``rst_n`` is released and runs on ``clk``.
 The final code is held 143 cycles (2.29 us) after reset release and ``done``
 rises two cycles later. The target count is 66. With the ss mux delay
 measured on the extracted line (1.06 unit delays, against 1.14 at tt and
-1.18 at ff) it is the count of a ring whose unit delay is 241.0 ps, about
-half an ss code step (14.1 ps) below 250 ps. The count is
+1.18 at ff, ``dline``) it is, by arithmetic on the 512.8 ns window, the
+count of a ring whose unit delay is 241.0 ps, about half an ss code step
+(14.1 ps) below 250 ps. The count is
 taken on rising edges of ``ring_div`` only, so one count is about 1.5 % of
 the unit delay.
 

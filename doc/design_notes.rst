@@ -475,9 +475,9 @@ Ripple at ss devices, 1.62 V and 85 C
 
 At ss devices, 1.62 V and 85 C, with resistors and capacitors high, the
 search of ``ripple`` picked code 14 of 15, and the span moved 57.1 and
-63.6 ps pp (rise, fall) against the 50 ps of the ripple row, while tt devices
-at the same supply and temperature held at 37.3 ps (landed design). The locked corners take ss
-devices cold only, and the crossings above took them at 1.98 V only. The
+63.6 ps pp (rise, fall) against the 50 ps of the ripple row. The locked
+corners take ss devices cold only, and the crossings above took them at
+1.98 V only. The
 ripple-terms split at the crossing put -52.7 and -59.8 ps of it in the
 stages, -1.6 and -1.5 ps in the DAC and mirror and nothing in the reference,
 and ``VDD - vbp`` moved by only 6.4 mV pp (``ripple_terms`` through
@@ -494,8 +494,9 @@ supply, at 0.7 to 1.7 times its current per volt. With ideal current
 sources in place of the starve devices, the line's static d ln span /
 d ln VDD at the crossing was +0.05 and +0.10 (rise, fall), against -0.63
 and -0.54 with the devices (scratch). The hot, slow line needs more
-current at a higher overdrive than the cold one, so the saturation voltage
-is highest here, at the lowest supply.
+current than the cold one (code 14 against 12), so its starve devices run
+at a higher overdrive. The saturation voltage at ss and -40 C was not
+probed.
 
 The fix widens every starve device to 24 um (two fingers of 12 um) and
 every input device to 7.8 um, in the cells, the muxes and the half cell of
@@ -507,10 +508,10 @@ the edge (scratch probe at code 13). The DAC's PMOS diode went from 3.5 to
 keeps the code range centred at tt (34.5 % at the slow end, 35.1 % at the
 fast end, ``dline``). The taller cell put the input devices more than 15 um
 from the line's n-tap (LU.3), so a second n-tap runs between the starve and
-input rows. Other levers were measured and not taken. Wider pull-downs
-slowed the line and moved ss further negative, a regular-Vt input device of
-0.15 um made the slopes at ss two to three times steeper, and a 0.6 um
-starve device took ff to 42 ps (scratch).
+input rows. Three other levers were measured in scratch runs and not
+taken. Wider pull-downs slowed the line and moved ss further negative. A
+regular-Vt input device of 0.15 um made the static slopes at ss two to
+three times steeper. A 0.6 um starve device took the span at ff to 42 ps.
 
 .. list-table:: Attempts at the ripple row at ss devices, 1.62 V and 85 C
    :header-rows: 1
@@ -570,8 +571,9 @@ unit delays of 243.1 to 243.5 ps on the worst pulses, a chip pulse of
 The record of ``make search-ends`` was made with the earlier line and was
 not run again. The slowest ring that a search can visit is now code 0 at
 this crossing, 441 and 447 ps a unit delay (``sweep`` with ``--at
-temp=85``, by hand), a ``ring_div`` period of about 14.3 ns with the ss mux
-factor, and the fastest is code 15 at ff, 139 and 143 ps, about 4.6 ns.
+temp=85``, by hand), which by arithmetic with the ss mux factor is a
+``ring_div`` period of about 14.3 ns, and the fastest is code 15 at ff, 139
+and 143 ps, about 4.6 ns.
 Both lie inside the 3.7 to 16 ns that the ``logic`` bench covers.
 
 Pulse width
