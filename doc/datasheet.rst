@@ -75,7 +75,8 @@ Pins
      - 62.4 MHz reference clock of the calibration logic
    * - ``rst_n``
      - input
-     - Asynchronous reset, active low; its release starts the calibration
+     - Asynchronous reset, active low; its release starts the calibration.
+       Release it at least 1 us after ``VDD`` has settled (Calibration)
    * - ``env``
      - output
      - Envelope, at mid-rail at rest, rising by about 0.7 V in eight steps;
@@ -148,6 +149,28 @@ Calibration
 -----------
 
 The search starts when ``rst_n`` is released and runs on ``clk``.
+
+Release ``rst_n`` at least 1 us after ``VDD`` has settled inside 1.62 to
+1.98 V. An earlier release fails, because the bias is still starting and
+the search can end outside the unit-delay limits of 230 to 270 ps. The
+filter capacitors of the reference and the DAC are tied to ``VDD``, so the
+starve current starts near zero when the supply rises and no circuit in the
+IP signals when it has settled. From the end of a supply ramp of 20 ns to
+100 us, the reference's current is within 1 % of its final value after at
+most 0.49 us, and ``vbp`` within 1 mV after at most 0.53 us (a scratch
+transient of the ``iref`` deck with the extracted core, design notes,
+"Reference").
+
+The search runs once after each release of ``rst_n``, and the code it
+finds is then held. The trim holds at the temperature and the static
+supply at which it was taken, and against ripple on the supply, but the
+unit delay at a held code moves with temperature and with the static
+supply. Pulse ``rst_n`` low again to recalibrate after the temperature or
+the static supply has moved: the search restarts from code 8, ``mute``
+blocks the chip pulses and holds ``env`` at rest until ``done`` rises
+again, and no wait is needed while the supply stays up. The logic bench
+(``logic``) runs its searches back to back this way, each after ``rst_n``
+held low for three cycles of ``clk``.
 
 .. list-table::
    :header-rows: 1
@@ -447,3 +470,8 @@ run before (31.7 and 55.2 minutes). The jitter is an estimate
 from ``.noise`` at one operating point, because ngspice has no periodic noise
 analysis. ``mt_pwc``, ``mt_summer``, ``mt_iref`` and ``mt_div2`` are not
 drawn and are simulated from their schematics with estimated wire loads.
+
+The wait before the release of ``rst_n`` rests on a scratch transient of
+the bias alone. No bench runs the whole IP from a supply ramp, and no bench
+has measured how far the unit delay moves at a held code with temperature
+or with the static supply, so the datasheet gives no figure for that drift.

@@ -261,11 +261,38 @@ stays below 1. The output mirror's gate is filtered by a kit resistor and a
 low-Vt MOS capacitor to VDD, and the output is a long four-unit PMOS with a
 short cascode in its own well, biased from its own 2 uA branch. Its 20 MHz
 gain d ln I / d ln VDD is 0.02 to 0.03 at 0.8 V (scratch ``.ac`` and
-transient), it settles to 1 % within 0.44 to 0.52 us of a 100 ns supply ramp,
-and its current is 40.5, 33.4 and 50.2 uA at tt, ss and ff (scratch). MIM
-filter capacitors in a first version took 1.4 to 2.5 us to charge, and a
-copy device near weak inversion broke the overdrive rule. The reference's
-term in ``ripple`` is under 1 ps at every corner.
+transient), and its current into the extracted core at code 8 is 44.2, 36.5
+and 54.7 uA at tt, ss and ff (``iref``, table below). MIM filter capacitors
+in a first version took 1.4 to 2.5 us to charge, and a copy device near weak
+inversion broke the overdrive rule. The reference's term in ``ripple`` is
+under 1 ps at every corner.
+
+Its filter capacitors are tied to VDD, so the output gate and ``vbp`` start
+at VDD and the current starts near zero when the supply rises. A scratch
+transient of the ``iref`` deck, with both supplies ramped from 0 V and the
+``mt_iref`` schematic feeding the extracted core at code 8 (line at rest),
+gave these times from the end of the ramp:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply ramp
+     - Current within 1 % of final, tt / ss / ff (us)
+     - ``vbp`` within 1 mV of final, tt / ss / ff (us)
+   * - 20 ns
+     - 0.47 / 0.49 / 0.44
+     - 0.53 / 0.53 / 0.52
+   * - 100 ns
+     - 0.43 / 0.45 / 0.40
+     - 0.49 / 0.50 / 0.48
+   * - 100 us
+     - settled before the ramp ends
+     - settled before the ramp ends
+
+With the 100 us ramp the current follows the supply and is within 1 % about
+1.1 us before the ramp ends, and ``vbp`` within 1 mV 0.4 to 0.7 us before.
+The datasheet's wait of 1 us from a settled supply to the release of
+``rst_n`` is about twice the longest of these times.
 
 Reference gain row
 ------------------
