@@ -1425,3 +1425,14 @@ whose design and tools did not change, took 4.3 and 3.7 CPU minutes against
 took 43.2 CPU minutes for the earlier line and 44.6 for the widened one,
 against 24 to 27 minutes a corner in the runs above. The row at ss devices,
 1.62 V and 85 C adds one ``ripple`` run of about 4 CPU minutes.
+
+After the datasheet's statements on reset release and recalibration were
+added (documents only), the project was run again from a clean clone with an
+empty HOME and nothing beside it, on all 8 cores with nothing else running:
+``bash .ci/run`` took 60.4 minutes (239.7 CPU minutes), with SIGNOFF PASS on
+both configurations, 150 tests passed and every figure of the tables the
+same as in the runs before. ``top`` took 53.3, 53.2 and 50.1 CPU minutes at
+tt, ss and ff, and as the longest run it sets the wall time. The lock check
+found no shared lock beside the clone and compared nothing, as the
+sign-off's report says. The budget of 45 minutes on 8 cores is missed on
+this machine today; the run pinned to two cores was not repeated.
