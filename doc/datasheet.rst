@@ -468,9 +468,9 @@ clean-clone CI, and the whole sign-off 60.4 minutes on eight idle cores.
 The run before it took 53.0 minutes on six cores and 104.0 minutes on two,
 on a machine that ran about 1.8 times slower than at the runs before those
 (31.7 and 55.2 minutes). These are over the sign-off's budgets of 45
-minutes on eight cores and 100 on two (design notes, "Bench limits"). The jitter is an estimate
-from ``.noise`` at one operating point, because ngspice has no periodic noise
-analysis. ``mt_pwc``, ``mt_summer``, ``mt_iref`` and ``mt_div2`` are not
+minutes on eight cores and 100 on two (design notes, "Bench limits"). The
+jitter is an estimate from ``.noise`` at one operating point, because
+ngspice has no periodic noise analysis. ``mt_pwc``, ``mt_summer``, ``mt_iref`` and ``mt_div2`` are not
 drawn and are simulated from their schematics with estimated wire loads.
 
 The wait before the release of ``rst_n`` rests on a scratch transient of
