@@ -590,6 +590,18 @@ code 13 and its span to 47.8 ps. The span at this crossing depends on the
 code that the search lands on, since a higher code runs the starve device at
 a higher overdrive.
 
+What the wider line costs, from the clean-clone CI run of the landed line
+(31.7 minutes, "Bench limits") against that of the widened one (all on the
+extracted core): the average power of ``top`` at tt rose from 1.054 to
+1.159 mW, 3.5 % under the row's 1.2 mW (0.730 to 0.773 mW at ss, 1.618 to
+1.838 mW at ff). The chip pulse at ss rose from 2104 to 2127 ps, 33 ps
+under 2160. The model's span against the transistors' rose from at most
+2.05 to at most 3.60 % (limit 5), and the tap mismatch from 2.4 / 2.1 to
+2.7 / 2.2 % (limit 5). The cause of the model's larger error was not
+studied. The ``mt_mux`` switch device stays at 6 um under the 7.8 um input;
+the tap span does not pass through a mux, and its effect on the ring's mux
+factor was not measured apart from ``dline``'s 1.06 to 1.18 unit delays.
+
 ``top`` at the crossing (``signoff sim signoff/mautap.toml top --corner ss
 --at temp=85``, by hand) ended the search on code 13 after 1.729 us, with
 unit delays of 243.1 to 243.5 ps on the worst pulses, a chip pulse of
