@@ -463,13 +463,13 @@ gates nothing, is missed: the sidelobe at or below -25.5 dBc at ff, where
 the model gives -25.42 dBc. At ff the first and last stages of the line
 are shorter than the others, which sets most of that sidelobe.
 
-The ``top`` bench took 50 to 53 CPU minutes a corner in the last
-clean-clone CI, and the whole sign-off 60.4 minutes on eight idle cores.
-The run before it took 53.0 minutes on six cores and 104.0 minutes on two,
-on a machine that ran about 1.8 times slower than at the runs before those
-(31.7 and 55.2 minutes). These are over the sign-off's budgets of 45
-minutes on eight cores and 100 on two (design notes, "Bench limits"). The
-jitter is an estimate from ``.noise`` at one operating point, because
+The whole sign-off of this version took 44.0 minutes on six cores and
+83.8 minutes pinned to two, run at the same time from two clean clones,
+within the budgets of 45 and 100 minutes, with ``top`` at 32 to 39 CPU
+minutes a corner. The same machine ran the same circuits up to 1.8 times
+slower on other runs the same day: 60.4 minutes on eight idle cores, and
+53.0 and 104.0 minutes for the pair before (design notes, "Bench limits").
+The jitter is an estimate from ``.noise`` at one operating point, because
 ngspice has no periodic noise analysis. ``mt_pwc``, ``mt_summer``, ``mt_iref`` and ``mt_div2`` are not
 drawn and are simulated from their schematics with estimated wire loads.
 

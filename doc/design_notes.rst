@@ -1447,4 +1447,17 @@ same as in the runs before. ``top`` took 53.3, 53.2 and 50.1 CPU minutes at
 tt, ss and ff, and as the longest run it sets the wall time. The lock check
 found no shared lock beside the clone and compared nothing, as the
 sign-off's report says. The budget of 45 minutes on 8 cores is missed on
-this machine today; the run pinned to two cores was not repeated.
+this machine today; the run pinned to two cores was not repeated then.
+
+With the documents of the wider line's costs added, the sign-off was run
+again from two clean clones at the same time, each with an empty HOME and
+a read-only copy of shared/ beside it. Pinned to cores 2 to 7, ``bash
+.ci/run`` took 44.0 minutes (170.9 CPU minutes, ``top`` 36.8, 38.4 and
+35.7 CPU minutes at tt, ss and ff). Pinned to cores 0 and 1, it took 83.8
+minutes (163.4 CPU minutes, ``top`` 37.6, 38.9 and 31.9). Both gave SIGNOFF
+PASS on both configurations with the lock compared, and 150 tests passed,
+with every figure of both configurations the same as in the 60.4-minute
+run. Both meet the budgets of 45 and 100 minutes, the six-core one by one
+minute. The same circuits ran 1.4 to 1.8 times slower in the runs above on
+the same day, so the budgets hold on this machine only when it runs at the
+speed of these two runs.

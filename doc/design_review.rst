@@ -122,9 +122,10 @@ listed in ``signoff/pending``.
      - CI wall time
      - The faults aim at ``dline`` (a reference resistor at half length),
        ``iref`` (the reference's output filter drawn to VSS), ``logic``
-       and the layout's LVS. ``top`` took 43 to 47 CPU minutes a corner in
-       the last clean-clone CI, on a slower machine (design notes, "Bench
-       limits").
+       and the layout's LVS. ``top`` took 32 to 39 CPU minutes a corner in
+       the clean-clone runs of 44.0 minutes on six cores and 83.8 minutes
+       on two, and up to 53 on the same machine when it ran slower (design
+       notes, "Bench limits").
    * - 11
      - ``env`` is biased only through a resistive divider, so its average sits
        at mid-rail and the rest level before each pulse falls by about

@@ -151,14 +151,15 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` is the test command. From a clean clone with nothing beside
-it, `bash .ci/run` took 60.4 minutes and 240 CPU minutes on eight idle
-cores. The run before it, of the same circuits, took 53.0 minutes on six
-cores and 104.0 minutes pinned to two cores (`taskset -c 0,1`), both at the
-same time. The machine ran about 1.8 times slower than when the sign-off
-last met its budgets of 45 and 100 minutes, with 31.7 and 55.2 minutes
-(design notes, "Bench limits"). About two thirds of the CPU goes to the
-three corners of `top`, 50 to 53 CPU minutes each in the last run.
+`make check` is the test command. From two clean clones run at the same
+time, each with an empty HOME and a copy of shared/ beside it, `bash
+.ci/run` took 44.0 minutes (171 CPU minutes) on six cores and 83.8 minutes
+(163 CPU minutes) pinned to two cores (`taskset -c 0,1`), within the
+budgets of 45 and 100 minutes. The same machine ran the same circuits up to
+1.8 times slower on other runs the same day, up to 60.4 minutes on eight
+idle cores and 104.0 minutes on two (design notes, "Bench limits"). About
+two thirds of the CPU goes to the three corners of `top`, 32 to 39 CPU
+minutes each in the runs within budget and up to 53 in the slow ones.
 
 The model (`mautap/model.py`) needs only numpy. Its envelope spectrum is a
 closed-form sum of phasors, one per tap edge, and its percentile over the
