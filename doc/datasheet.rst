@@ -470,8 +470,9 @@ minutes a corner. The same machine ran the same circuits up to 1.8 times
 slower on other runs the same day: 60.4 minutes on eight idle cores, and
 53.0 and 104.0 minutes for the pair before (design notes, "Bench limits").
 The jitter is an estimate from ``.noise`` at one operating point, because
-ngspice has no periodic noise analysis. ``mt_pwc``, ``mt_summer``, ``mt_iref`` and ``mt_div2`` are not
-drawn and are simulated from their schematics with estimated wire loads.
+ngspice has no periodic noise analysis. ``mt_pwc``, ``mt_summer``,
+``mt_iref`` and ``mt_div2`` are not drawn and are simulated from their
+schematics with estimated wire loads.
 
 The wait before the release of ``rst_n`` rests on a scratch transient of
 the bias alone. No bench runs the whole IP from a supply ramp, and no bench
