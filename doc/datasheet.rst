@@ -222,6 +222,10 @@ in the design notes ("Sign-off cost").
 On the rising edge the steps between adjacent codes are 10.9 to 12.3 ps at
 tt, 13.0 to 14.7 ps at ss and 8.6 to 10.8 ps at ff (``sweep``, extracted
 core).
+In the two rows of tap span under 100 mV pp, 20 MHz ripple, each tap is
+timed where it crosses half the mean supply. Timed at half the instantaneous
+supply, the span is larger, and at ss devices, 1.62 V and 85 C it exceeds
+50 ps pp.
 
 .. list-table::
    :header-rows: 1
