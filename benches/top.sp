@@ -11,7 +11,9 @@ vdd vdd 0 sin({vdd} 50m 20meg 0 0 0)
 vref refgen 0 pulse(0 {vdd} 0 100p 100p 7.913n 16.026n)
 rref refgen clk 50
 cclk clk 0 5f
-vreset resetgen 0 pwl(0 0 50n 0 50.1n {vdd})
+* Released at 50 ns, the search read a count at ff that hid a code on the
+* target's boundary (design notes, "Count at the boundary at ff").
+vreset resetgen 0 pwl(0 0 66n 0 66.1n {vdd})
 rreset resetgen rst_n 50
 creset rst_n 0 5f
 
@@ -52,7 +54,7 @@ xcal clk rst_n ring_div code3 code2 code1 code0 cal mute done vdd 0 mt_cal_cosim
 + v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7)
 * simulator setting, checked against a tight one by make top-reference
 .option klu reltol=1e-3 bypass=0
-.tran 5p 2.52u 0 25p
+.tran 5p 2.536u 0 25p
 
 .control
 set wr_singlescale
