@@ -198,13 +198,15 @@ held low for three cycles of ``clk``.
      - The logic's clock is gated off until the next reset
 
 The final code is held 143 cycles (2.29 us) after reset release and ``done``
-rises two cycles later. The target count is 66. With the ss mux delay
-measured on the extracted line (1.06 unit delays, against 1.14 at tt and
-1.18 at ff, ``dline``) it is, by arithmetic on the 512.8 ns window, the
-count of a ring whose unit delay is 241.0 ps, about half an ss code step
-(14.1 ps) below 250 ps. The count is
-taken on rising edges of ``ring_div`` only, so one count is about 1.5 % of
-the unit delay.
+rises two cycles later. Both edges of ``ring_div`` are counted, so one
+count is about 0.75 % of the unit delay, and a trial code is kept when it
+counts at most 131 edges. With the ss mux delay measured on the extracted
+line (1.06 unit delays, against 1.14 at tt and 1.18 at ff, ``dline``), 131
+edges in the 512.8 ns window are a ring whose unit delay is 242.8 ps, about
+half an ss code step (14.1 ps) below 250 ps. The ff line's rising edge is
+about 4 % faster than its falling edge, so the target also lies under the
+settled count of the code above ff's trim, whose rising unit delay is under
+230 ps (design notes, "Count at the boundary at ff").
 
 Electrical characteristics
 --------------------------
@@ -239,16 +241,16 @@ supply, the span is larger, and at ss devices, 1.62 V and 85 C it exceeds
      - Limit
      - Source
    * - Unit delay after the search, worst pulse of each edge
-     - 240.4 (ff)
-     - 242.0 to 246.8
-     - 254.1 (ff)
+     - 240.3 (ff)
+     - 242.7 to 246.8
+     - 254.2 (ff)
      - ps
      - 230 to 270
      - ``top``, extracted core
    * - Mean unit delay after the search, rise / fall
      - 241.7 / 252.7 (ff)
-     - 243.6 / 248.5
-     - 244.1 / 245.1 (ss)
+     - 243.7 / 248.6
+     - 244.3 / 245.1 (ss)
      - ps
      -
      - ``top``, extracted core
@@ -268,15 +270,15 @@ supply, the span is larger, and at ss devices, 1.62 V and 85 C it exceeds
      - ``top``, extracted core
    * - Chip pulse at ``tap0``, worst pulse
      - 1909 (ff)
-     - 1979
+     - 1981
      - 2127 (ss)
      - ps
      - 1840 to 2160
      - ``top``, extracted core
    * - First envelope sidelobe, worst pulse
-     - -25.53 (ss)
-     - -25.49
-     - -25.46 (ff)
+     - -25.52 (tt)
+     - -25.52
+     - -25.45 (ff)
      - dBc
      - at most -24
      - ``top``, extracted core
@@ -288,23 +290,23 @@ supply, the span is larger, and at ss devices, 1.62 V and 85 C it exceeds
      - exactly 8
      - ``top``, extracted core
    * - Envelope full scale above rest
-     - 692.1 (ff)
-     - 706.2
-     - 706.2 (tt)
+     - 690.3 (ff)
+     - 704.2
+     - 704.2 (tt)
      - mV
      -
      - ``top``, extracted core
    * - Rest level of ``env`` from mid-rail
      - 12.1 (tt)
      - 12.1
-     - 16.7 (ss)
+     - 16.6 (ss)
      - mV
      - at most 30
      - ``top``, extracted core
    * - Average power, 124.8 MHz PRF, ring open
-     - 0.773 (ss)
-     - 1.159
-     - 1.838 (ff)
+     - 0.774 (ss)
+     - 1.162
+     - 1.844 (ff)
      - mW
      - at most 1.2 at tt
      - ``top``, extracted core
@@ -415,7 +417,7 @@ supply, the span is larger, and at ss devices, 1.62 V and 85 C it exceeds
      - ``model`` block simulation, extracted cell
    * - Logic: setup slack, hold slack, routed violations
      -
-     - 0.210, 0.110, 0
+     - 0.256, 0.070, 0
      -
      - ns, ns, -
      - at least 0, at least 0, 0

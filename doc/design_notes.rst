@@ -666,10 +666,69 @@ The first ``top`` run at ss with the gate loads ended the search on code 11
 runs at 243.6 and 244.2 ps (rise and fall) at ss without ripple, which is
 65.4 edges of ``ring_div`` in the window with the ss mux (m = 1.04). The
 count read 65 or 66 by phase, and the target of 65, which had been worked
-out with tt's mux delay, rejected code 12. The target is now 66, the count of
+out with tt's mux delay, rejected code 12. The target became 66, the count of
 a 242.5 ps ring with the ss mux (65.8). No decision moves at tt and ff, where
 the next faster codes count 67.7 and 67.2. ``top`` then ended on code 12 at
 ss with unit delays of 239.7 to 240.3 ps and a chip pulse of 2108 ps.
+
+Count at the boundary at ff
+---------------------------
+
+With ``rst_n`` released at 66 ns instead of 50 ns, ``top`` at ff kept code 6
+and missed two rows: the worst rising unit delay was 229.53 ps against 230
+and the chip pulse 1836.4 ps against 1840. Releases at 82 and 98 ns gave the
+same code, with 228.85 and 228.94 ps (runs ending at 2.52 us). Code 6 was a
+boundary code. Its ring settles at 66.31 rising edges of ``ring_div`` in the
+window (scratch transient of the ``dline`` fixture with the extracted core,
+the code stepped from 4 to 6 as the search steps it, counted over 300 to 720
+ns), and the target was 66. The count read 66 or 67 by the ring's phase, and
+a window that opens 16 to 24 ns after the step, as the window's synchroniser
+opens it, reads 0.15 to 0.2 low while the bias settles. Released at 50 ns
+the count came out above 66, so code 6 was cleared and the fault stayed hidden.
+
+A kept code 6 misses because the ff line is slower on its falling edge than
+on its rising one. Without ripple, code 6 runs at 230.5 ps rising and
+240.2 ps falling (scratch run of the ``dline`` fixture, mean of four pulses,
+extracted core). Most of the difference is in the first and last rising
+stages, 222.1 and 197.9 ps against about 238.7 ps for the five middle ones,
+while the falling stages run at 239.0 to 243.9 ps. The ring's count goes
+with the mean of both edges, and at the ss mux factor the target of 66 was
+the count of a 241.0 ps ring, so one count of quantisation (1.5 % of the
+unit delay) was enough to put ff's rising edge under the limit.
+
+Both edges of ``ring_div`` are now counted, each by its own counter behind
+its own synchroniser, and the two counts are summed, so one count is
+0.75 % of the unit delay. The target is 131 edges. The settled counts of
+the boundary codes, from the same scratch transients, are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Kept code, settled count
+     - Next code, settled count
+     - Next code in a window opened 16 to 24 ns after its step
+   * - tt
+     - 8, 128.1
+     - 9, 134.8
+     -
+   * - ss
+     - 11, 130.3
+     - 12, 138.5
+     - 137.8 to 138.1 (from code 8)
+   * - ff
+     - 5, 127.1
+     - 6, 132.6
+     - 132.2 to 132.3 (from code 4)
+
+A count of at most 131 keeps ss's code 11, which reads 130.1 to 130.2 in a
+window after the step from code 10, and clears ff's code 6, which reads at
+least 132. The counts of tt and of ff's code 5 are from ring runs of 80 ns
+without a step, counted over the last 20 ns. ``top`` at ff then ended on code 5 with the release at 66, 82 and 98 ns, with worst
+rising unit delays of 240.0 to 240.4 ps. In the flow (``flow/run.sh``) the
+worst setup path is the falling-edge counter's increment at the slow corner
+(0.256 ns of slack), and the worst hold path the removal check of the
+synchronised reset at the fast corner (0.070 ns).
 
 Start of done in top
 --------------------
@@ -748,8 +807,8 @@ OpenROAD-flow-scripts of ``$FLOW_HOME`` on sky130hd, from synthesis to the
 final report, and then times the routed block itself. Synthesis reads the
 SystemVerilog through slang with ``SYNTHESIS`` defined, so the clock gate is
 the kit's ``sky130_fd_sc_hd__dlclkp_1`` and is timed by its own gating
-checks, while Icarus keeps the latch and AND. The block has about 130 cells
-with 32 flops and is placed in a 70 x 70 um die. The flow repairs the
+checks, while Icarus keeps the latch and AND. The block has about 260 cells
+with 43 flops and is placed in a 70 x 70 um die. The flow repairs the
 design at the slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``) Liberty
 corners at once, with setup and hold margins of 0.2 and 0.1 ns.
 
@@ -810,14 +869,14 @@ at 65, gave 0.939 ns of setup slack and 0.082 ns of hold slack.
      - Printed
      - Row
    * - Setup slack (ns)
-     - 0.210
-     - 2.605
-     - 0.210
+     - 0.256
+     - 2.580
+     - 0.256
      - at least 0
    * - Hold slack (ns)
-     - 0.585
-     - 0.110
-     - 0.110
+     - 0.207
+     - 0.070
+     - 0.070
      - at least 0
    * - DRC and antenna violations
      -

@@ -8,7 +8,8 @@ span of that circuit in a scratch copy and reviewed the revised plan (rows
 R1 to R20). A review of the built design, with a clean-clone CI read as a
 designer would and a timed piece of ``top``, gave rows T1 to T11, of which
 T5 and T10 are taken here. Row C1 comes from a run at a crossing of the
-corners that no bench had covered. The table keeps each failing case that held for the plan, its
+corners that no bench had covered, and row C2 from ``top`` with ``rst_n``
+released at another phase. The table keeps each failing case that held for the plan, its
 severity, the fix, and the run that covers it with that run's latest result.
 Results name their bench. ``mt_core`` is simulated from its extracted layout
 in every bench, and the other blocks are schematics. Cases marked open are
@@ -44,8 +45,8 @@ listed in ``signoff/pending``.
      - ``dline`` per edge; ``top`` ``unit_delay_ps`` per edge at every corner
      - Rise and fall at code 8 are 243 and 248 ps at tt, 288 and 289 ps at
        ss, and 210 and 218 ps at ff (``dline``, extracted). After the search
-       (``top``) the worst pulses lie between 242.0 and 246.8 ps at tt,
-       242.1 and 242.7 ps at ss, and 240.4 and 254.1 ps at ff.
+       (``top``) the worst pulses lie between 242.7 and 246.8 ps at tt,
+       242.1 and 242.5 ps at ss, and 240.3 and 254.2 ps at ff.
    * - 3
      - An unstarved calibration mux is outside the trim and pulls the trimmed
        delay to 236 ps at ss.
@@ -54,8 +55,8 @@ listed in ``signoff/pending``.
        ``mt_dcell``, so its delay is a fixed fraction m of the unit delay.
      - ``dline`` ring run at tt, ss and ff; ``top`` at ss and ff
      - m is 1.14, 1.06 and 1.18 at tt, ss and ff on the extracted line.
-       The target count of ``mt_cal`` (66) is the count of a 241.0 ps ring
-       with the ss value.
+       The target of ``mt_cal``, 131 edges of ``ring_div``, is the count of
+       a 242.8 ps ring with the ss value.
    * - 4
      - A linear current DAC gives unequal steps, a code 8 far from 250 ps and
        no spare code at ss.
@@ -74,8 +75,8 @@ listed in ``signoff/pending``.
      - Ripple added to the budget. ``unit_delay_ps`` is the worst of all
        pulses after the search, on each edge, over at least one ripple period.
      - ``top`` at every corner
-     - Met at every corner: 242.0 to 246.8 ps at tt (code 8), 242.1 to
-       242.7 ps at ss (code 11) and 240.4 to 254.1 ps at ff (code 5).
+     - Met at every corner: 242.7 to 246.8 ps at tt (code 8), 242.1 to
+       242.5 ps at ss (code 11) and 240.3 to 254.2 ps at ff (code 5).
    * - 6
      - A handshake after each window costs 2.42 us, and a count read one cycle
        after the window is still moving.
@@ -114,7 +115,7 @@ listed in ``signoff/pending``.
      - ``logic`` (no gated clock edge after done); ``flow`` power report
      - Clock gate checked in ``logic``. The kit's clock-gating cell is timed
        in the flow, and the logic draws 1.7 uW after ``done`` (``flow``,
-       tt Liberty) against 1.159 mW for the IP (``top``, tt).
+       tt Liberty) against 1.162 mW for the IP (``top``, tt).
    * - 10
      - A planted fault on a row of ``top`` costs about 35 CPU minutes.
      - Low
@@ -135,7 +136,7 @@ listed in ``signoff/pending``.
        ``env`` to a decoupled mid-rail divider while every tap is low and opens
        before the first unit moves, so no charge leaves ``env`` during a pulse.
      - ``top`` row ``envelope_rest`` (at most 30 mV)
-     - Met. 12.1, 16.7 and 12.2 mV at tt, ss and ff (``top``).
+     - Met. 12.1, 16.6 and 12.2 mV at tt, ss and ff (``top``).
    * - 12
      - No figure checks the 2.0 ns chip pulse. A 1.6 ns pulse gives seven steps
        and a better sidelobe, so every row passes.
@@ -146,7 +147,7 @@ listed in ``signoff/pending``.
        ``envelope_steps`` (exactly 8)
      - The first ``top`` run at tt found this fault in the design itself:
        1.68 ns and seven steps, because the width cells lacked the divider
-       load. Now 1979, 2127 and 1909 ps at tt, ss and ff, with eight steps
+       load. Now 1981, 2127 and 1909 ps at tt, ss and ff, with eight steps
        (row R16).
    * - R1
      - A fully starved stage's delay does not go as VDD^(1-k), so the
@@ -240,9 +241,10 @@ listed in ``signoff/pending``.
        leaves the ss search slow.
      - Medium
      - m is re-measured on the extracted line (1.06, 1.14 and 1.18 at ss,
-       tt and ff), and the target (66) is the count of 241.0 ps, about half
-       an ss step below 250 ps, with the ss mux. A target of 65, worked out with
-       tt's mux, ended the ss search on code 11 (260 ps).
+       tt and ff), and the target (131 edges of ``ring_div``) is the count
+       of 242.8 ps, about half an ss step below 250 ps, with the ss mux. A
+       target worked out with tt's mux ended the ss search on code 11
+       (260 ps).
      - ``dline`` ring; ``top`` unit delay; ``logic``
      - See row 5. ss ends on code 11. The logic bench covers ring_div
        periods up to 16 ns.
@@ -277,7 +279,7 @@ listed in ``signoff/pending``.
      - ``mt_pwc`` drives an enabled copy of ``mt_mux`` with ``tap0``'s load
        before its width cells.
      - ``top`` rows ``chip_pulse_width`` and ``envelope_steps``
-     - Eight steps at every corner. Width 1979, 2127 and 1909 ps at tt, ss
+     - Eight steps at every corner. Width 1981, 2127 and 1909 ps at tt, ss
        and ff, after a gate load was added on each width node.
    * - R17
      - Starve devices and diode of different flavours double the ss step.
@@ -325,3 +327,10 @@ listed in ``signoff/pending``.
      - Starve devices 24 um, inputs 7.8 um, DAC diode 5.8 um.
      - Own row ``ripple_span_slow_hot``
      - Met, 47.8 ps (code 13).
+   * - C2
+     - ``top`` at ff kept code 6, whose count sat on the target, and its
+       rising unit delay was 229.5 ps.
+     - Medium
+     - Both edges of ``ring_div`` counted, target 131.
+     - ``top``, reset released at 66 ns
+     - Met, ff ends on code 5.

@@ -3,11 +3,10 @@
 `timescale 1ns / 100ps
 
 module mt_cal #(
-  // ring_div period is 4 (7 + m) tau, and the extracted line measures
-  // m = 1.04 to 1.21 (dline ring, ss to ff). At tau = 242.5 ps, half a 16 ps
-  // ss step under 250 ps, with the ss mux, the 512.8 ns window holds
-  // 512.8 / (4 x 8.04 x 0.2425) = 65.8 edges.
-  parameter int TARGET = 66
+  // Both edges of ring_div are counted, 512.8 ns / (2 (7 + m) tau) in the
+  // window. 131 lies between the settled counts of ss's code 11 (130.3) and
+  // ff's code 6 (132.6), whose rising unit delay is under 230 ps.
+  parameter int TARGET = 131
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -34,9 +33,13 @@ module mt_cal #(
   logic [5:0] tick;
   logic [1:0] step;
   logic       window;
-  logic [1:0] window_sync;
-  logic       window_last;
-  logic [7:0] ring_count;
+  logic [1:0] rise_sync;
+  logic       rise_last;
+  logic [7:0] rise_count;
+  logic [1:0] fall_sync;
+  logic       fall_last;
+  logic [7:0] fall_count;
+  logic [8:0] ring_count;
 
   // clock gate
   // Every flop of the clk domain, the synchroniser included, stops after
@@ -94,7 +97,7 @@ module mt_cal #(
             window <= 1'b0;
 
           // ring_count is read here without a synchroniser, three cycles
-          // (48.1 ns) after the window closes. The counter stops two ring_div
+          // (48.1 ns) after the window closes. Each counter stops two ring_div
           // periods after the window reaches its synchroniser, so a 16 ns
           // period leaves 12.4 ns for the crossing, which the flow bounds.
           if (tick == 6'(WINDOW + 2)) begin
@@ -126,22 +129,42 @@ module mt_cal #(
       endcase
     end
 
-  // ring counter
-  // These flops are reset by reset_n, which rst_n asserts at once. A reset
-  // held low from time zero gives rst_n no edge, and ring_div is idle until
-  // cal, so with rst_n they would stay unknown in simulation.
+  // ring counters, one on each edge of ring_div
+  // Each has its own two-flop synchroniser of the window. Together they count
+  // every ring_div edge from the fifth after the window opens to the fourth
+  // after it closes, whichever kind each edge is, so the sum is the number of
+  // edges in 32 reference cycles to within one. These flops are reset by
+  // reset_n, which rst_n asserts at once. A reset held low from time zero
+  // gives rst_n no edge, and ring_div is idle until cal, so with rst_n they
+  // would stay unknown in simulation.
   always_ff @(posedge ring_div or negedge reset_n)
     if (!reset_n) begin
-      window_sync <= 2'b00;
-      window_last <= 1'b0;
-      ring_count  <= '0;
+      rise_sync  <= 2'b00;
+      rise_last  <= 1'b0;
+      rise_count <= '0;
     end else begin
-      window_sync <= {window_sync[0], window};
-      window_last <= window_sync[1];
-      if (window_sync[1] && !window_last)
-        ring_count <= 8'd1;
-      else if (window_sync[1] && ring_count != 8'hff)
-        ring_count <= ring_count + 1'b1;
+      rise_sync <= {rise_sync[0], window};
+      rise_last <= rise_sync[1];
+      if (rise_sync[1] && !rise_last)
+        rise_count <= 8'd1;
+      else if (rise_sync[1] && rise_count != 8'hff)
+        rise_count <= rise_count + 1'b1;
     end
+
+  always_ff @(negedge ring_div or negedge reset_n)
+    if (!reset_n) begin
+      fall_sync  <= 2'b00;
+      fall_last  <= 1'b0;
+      fall_count <= '0;
+    end else begin
+      fall_sync <= {fall_sync[0], window};
+      fall_last <= fall_sync[1];
+      if (fall_sync[1] && !fall_last)
+        fall_count <= 8'd1;
+      else if (fall_sync[1] && fall_count != 8'hff)
+        fall_count <= fall_count + 1'b1;
+    end
+
+  assign ring_count = rise_count + fall_count;
 
 endmodule

@@ -2,7 +2,7 @@
 
 module mt_cal_tb;
 
-  parameter int TARGET = 66;
+  parameter int TARGET = 131;
 
   localparam real CLOCK_PERIOD = 16.026;
   localparam int  WINDOW = 32;
@@ -51,8 +51,9 @@ module mt_cal_tb;
     return period_zero - value * period_step;
   endfunction
 
+  // both edges of ring_div are counted
   function automatic real ideal_count(input logic [3:0] value);
-    return WINDOW * CLOCK_PERIOD / ring_period(value);
+    return 2.0 * WINDOW * CLOCK_PERIOD / ring_period(value);
   endfunction
 
   // the rtl count is the floor or the ceiling of the ideal count, so a trial
@@ -112,13 +113,23 @@ module mt_cal_tb;
     previous_calibrating = cal;
   end
 
-  always @(dut.ring_count)
-    if (dut.ring_count === 8'd1)
+  // each counter restarts at 1 when its window opens
+  always @(dut.rise_count)
+    if (dut.rise_count === 8'd1)
       compared = 0;
-    else if (dut.ring_count !== 8'd0) begin
+    else if (dut.rise_count !== 8'd0) begin
       last_increment = $realtime;
       if (compared)
-        fail("ring count moved after the compare");
+        fail("rising-edge count moved after the compare");
+    end
+
+  always @(dut.fall_count)
+    if (dut.fall_count === 8'd1)
+      compared = 0;
+    else if (dut.fall_count !== 8'd0) begin
+      last_increment = $realtime;
+      if (compared)
+        fail("falling-edge count moved after the compare");
     end
 
   always @(posedge done)
