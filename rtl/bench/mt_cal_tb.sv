@@ -114,23 +114,21 @@ module mt_cal_tb;
   end
 
   // each counter restarts at 1 when its window opens
-  always @(dut.rise_count)
-    if (dut.rise_count === 8'd1)
+  task automatic count_moved(input logic [7:0] value, input string counter);
+    if (value === 8'd1)
       compared = 0;
-    else if (dut.rise_count !== 8'd0) begin
+    else if (value !== 8'd0) begin
       last_increment = $realtime;
       if (compared)
-        fail("rising-edge count moved after the compare");
+        fail($sformatf("%s count moved after the compare", counter));
     end
+  endtask
+
+  always @(dut.rise_count)
+    count_moved(dut.rise_count, "rising-edge");
 
   always @(dut.fall_count)
-    if (dut.fall_count === 8'd1)
-      compared = 0;
-    else if (dut.fall_count !== 8'd0) begin
-      last_increment = $realtime;
-      if (compared)
-        fail("falling-edge count moved after the compare");
-    end
+    count_moved(dut.fall_count, "falling-edge");
 
   always @(posedge done)
     done_time = $realtime;
