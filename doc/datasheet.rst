@@ -469,12 +469,13 @@ gates nothing, is missed: the sidelobe at or below -25.5 dBc at ff, where
 the model gives -25.42 dBc. At ff the first and last stages of the line
 are shorter than the others, which sets most of that sidelobe.
 
-The whole sign-off of this version took 44.0 minutes on six cores and
-83.8 minutes pinned to two, run at the same time from two clean clones,
-within the budgets of 45 and 100 minutes, with ``top`` at 32 to 39 CPU
-minutes a corner. The same machine ran the same circuits up to 1.8 times
-slower on other runs the same day: 60.4 minutes on eight idle cores, and
-53.0 and 104.0 minutes for the pair before (design notes, "Bench limits").
+The whole sign-off of this version took 18.0 minutes on six cores and
+36.3 minutes pinned to two, run at the same time from two clean clones,
+within the budgets of 45 and 100 minutes, with ``top`` at 14 to 16 CPU
+minutes a corner. The machine's speed varies from day to day, and earlier
+runs of nearly the same circuits took up to 3.4 times the CPU time: 60.4
+minutes on eight idle cores, and 53.0 and 104.0 minutes for a pair (design
+notes, "Bench limits").
 The jitter is an estimate from ``.noise`` at one operating point, because
 ngspice has no periodic noise analysis. ``mt_pwc``, ``mt_summer``,
 ``mt_iref`` and ``mt_div2`` are not drawn and are simulated from their

@@ -856,9 +856,10 @@ clocks of an asynchronous group (``report_checks`` then finds no path), so
 the crossings are bounded by the max delays alone.
 
 The figures below come from the ``flow`` bench in the CI run of
-``make check`` (``signoff run``), with OpenROAD 26Q2 and Yosys 0.69 and
-the target at 66. The bench took 4 minutes. The first runs, with the target
-at 65, gave 0.939 ns of setup slack and 0.082 ns of hold slack.
+``make check`` (``signoff run``), with OpenROAD 26Q2 and Yosys 0.69, both
+edges of ``ring_div`` counted and the target at 131. OpenROAD took 1.9
+CPU minutes. The first runs, with one counter and the target at 65, gave
+0.939 ns of setup slack and 0.082 ns of hold slack.
 
 .. list-table::
    :header-rows: 1
@@ -1520,3 +1521,16 @@ run. Both meet the budgets of 45 and 100 minutes, the six-core one by one
 minute. The same circuits ran 1.4 to 1.8 times slower in the runs above on
 the same day, so the budgets hold on this machine only when it runs at the
 speed of these two runs.
+
+With both edges of ``ring_div`` counted and the reset of ``top`` released
+at 66 ns, the sign-off was run again from two clean clones at the same
+time, each with an empty HOME and a read-only copy of shared/ beside it.
+Pinned to cores 2 to 7, ``bash .ci/run`` took 18.0 minutes (71.1 CPU
+minutes, ``top`` 15.6, 15.8 and 14.7 CPU minutes at tt, ss and ff). Pinned
+to cores 0 and 1, it took 36.3 minutes (70.5 CPU minutes, ``top`` 15.9,
+15.1 and 13.6). Both gave SIGNOFF PASS on both configurations with the lock
+compared, and 150 tests passed, with the same figures in both. The machine
+ran about 2.4 times faster than in the 44.0-minute run the day before (3.4
+times against the 60.4-minute run), while the runs themselves grew only by
+the 16 ns that ``top``'s transient gained, so these times say more about
+the machine than about the change.

@@ -123,8 +123,8 @@ listed in ``signoff/pending``.
      - CI wall time
      - The faults aim at ``dline`` (a reference resistor at half length),
        ``iref`` (the reference's output filter drawn to VSS), ``logic``
-       and the layout's LVS. ``top`` took 32 to 39 CPU minutes a corner in
-       the clean-clone runs of 44.0 minutes on six cores and 83.8 minutes
+       and the layout's LVS. ``top`` took 14 to 16 CPU minutes a corner in
+       the clean-clone runs of 18.0 minutes on six cores and 36.3 minutes
        on two, and up to 53 on the same machine when it ran slower (design
        notes, "Bench limits").
    * - 11

@@ -153,13 +153,13 @@ make check
 
 `make check` is the test command. From two clean clones run at the same
 time, each with an empty HOME and a copy of shared/ beside it, `bash
-.ci/run` took 44.0 minutes (171 CPU minutes) on six cores and 83.8 minutes
-(163 CPU minutes) pinned to two cores (`taskset -c 0,1`), within the
-budgets of 45 and 100 minutes. The same machine ran the same circuits up to
-1.8 times slower on other runs the same day, up to 60.4 minutes on eight
-idle cores and 104.0 minutes on two (design notes, "Bench limits"). About
-two thirds of the CPU goes to the three corners of `top`, 32 to 39 CPU
-minutes each in the runs within budget and up to 53 in the slow ones.
+.ci/run` took 18.0 minutes (71 CPU minutes) on six cores and 36.3 minutes
+(71 CPU minutes) pinned to two cores (`taskset -c 0,1`), within the budgets
+of 45 and 100 minutes. The machine's speed varies from day to day, and the
+same circuits took up to 3.4 times the CPU time in earlier runs, up to 60.4
+minutes on eight idle cores and 104.0 minutes on two (design notes, "Bench
+limits"). About two thirds of the CPU goes to the three corners of `top`, 14
+to 16 CPU minutes each in these runs and up to 53 in the slow ones.
 
 The model (`mautap/model.py`) needs only numpy. Its envelope spectrum is a
 closed-form sum of phasors, one per tap edge, and its percentile over the
