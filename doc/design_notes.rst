@@ -603,8 +603,9 @@ the tap span does not pass through a mux, and its effect on the ring's mux
 factor was not measured apart from ``dline``'s 1.06 to 1.18 unit delays.
 
 ``top`` at the crossing (``signoff sim signoff/mautap.toml top --corner ss
---at temp=85``, by hand) ended the search on code 13 after 1.729 us, with
-unit delays of 243.1 to 243.5 ps on the worst pulses, a chip pulse of
+--at temp=85``, by hand, with both edges of ``ring_div`` counted and the
+reset released at 66 ns) ended the search on code 13 after 1.729 us, with
+unit delays of 243.1 to 243.4 ps on the worst pulses, a chip pulse of
 2133 ps, eight steps and a first sidelobe of -25.43 dBc.
 
 The record of ``make search-ends`` was made with the earlier line and was

@@ -90,7 +90,7 @@ plan's budget of 1.0 mW and under the row's 1.2 mW. Its split over the
 blocks was not measured. The ripple row is also judged at ss devices,
 1.62 V and 85 C, where the slow line needs the most current, by the own row
 `ripple_span_slow_hot`. `top` was run there by hand and trimmed to code 13
-with worst unit delays of 243.1 to 243.5 ps (design notes, "Ripple at ss
+with worst unit delays of 243.1 to 243.4 ps (design notes, "Ripple at ss
 devices, 1.62 V and 85 C"). Four more crossings of the corners were run
 through `dline` and `ripple` by `make crossed`, and their rows held at
 every crossing (design notes, "Crossed corners"). `top` was not run at
