@@ -22,7 +22,7 @@ LIMIT_US = 2.4
 
 # A target below every count at code 0 rejects every trial bit, and one above
 # every count at code 15 keeps them all (counts of both ring_div edges run
-# from about 80 to 220).
+# from about 70 to 225).
 TARGETS = {0: 40, 15: 400}
 FIGURES = ("final_code", "search_us", "unit_delay_ps", "pulse_width_ps", "env_sidelobe_dbc")
 

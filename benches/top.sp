@@ -54,7 +54,7 @@ xcal clk rst_n ring_div code3 code2 code1 code0 cal mute done vdd 0 mt_cal_cosim
 + v(xdut.tap0) v(xdut.tap1) v(xdut.tap2) v(xdut.tap3) v(xdut.tap4) v(xdut.tap5) v(xdut.tap6) v(xdut.tap7)
 * simulator setting, checked against a tight one by make top-reference
 .option klu reltol=1e-3 bypass=0
-.tran 5p 2.536u 0 25p
+.tran 5p 2.6u 0 25p
 
 .control
 set wr_singlescale

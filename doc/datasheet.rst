@@ -185,10 +185,11 @@ held low for three cycles of ``clk``.
      - 1
      - ``cal`` closes the ring
    * - Four steps, code3 to code0
-     - 4 x 35
-     - The bit is set, ``ring_div`` is counted over 32 cycles, and the
-       count is compared with the target three cycles after the window. The
-       bit is cleared if the count is above the target
+     - 4 x 36
+     - The bit is set, and from the next cycle both edges of ``ring_div``
+       are counted over 32 cycles. The count is compared with the target
+       three cycles after the window, and the bit is cleared if the count
+       is above it
    * - Drain
      - 2
      - ``cal`` falls, the line empties, then ``mute`` falls and ``done``
@@ -197,12 +198,14 @@ held low for three cycles of ``clk``.
      -
      - The logic's clock is gated off until the next reset
 
-The final code is held 143 cycles (2.29 us) after reset release and ``done``
-rises two cycles later. Both edges of ``ring_div`` are counted, so one
+The final code is held 147 cycles (2.36 us) after reset release and ``done``
+rises two cycles later. The cycle between a code change and its window
+lets the bias settle from the step. Both edges of ``ring_div`` are counted, so one
 count is about 0.75 % of the unit delay, and a trial code is kept when it
 counts at most 131 edges. With the ss mux delay measured on the extracted
 line (1.06 unit delays, against 1.14 at tt and 1.18 at ff, ``dline``), 131
-edges in the 512.8 ns window are a ring whose unit delay is 242.8 ps, about
+edges in the 512.8 ns window are, by arithmetic, a ring whose unit delay is
+242.8 ps, about
 half an ss code step (14.1 ps) below 250 ps. The ff line's rising edge is
 about 4 % faster than its falling edge, so the target also lies under the
 settled count of the code above ff's trim, whose rising unit delay is under
@@ -241,16 +244,16 @@ supply, the span is larger, and at ss devices, 1.62 V and 85 C it exceeds
      - Limit
      - Source
    * - Unit delay after the search, worst pulse of each edge
-     - 240.3 (ff)
-     - 242.7 to 246.8
-     - 254.2 (ff)
+     - 240.0 (ff)
+     - 242.6 to 246.9
+     - 254.0 (ff)
      - ps
      - 230 to 270
      - ``top``, extracted core
    * - Mean unit delay after the search, rise / fall
-     - 241.7 / 252.7 (ff)
+     - 241.4 / 252.4 (ff)
      - 243.7 / 248.6
-     - 244.3 / 245.1 (ss)
+     - 244.7 / 245.6 (ss)
      - ps
      -
      - ``top``, extracted core
@@ -262,23 +265,23 @@ supply, the span is larger, and at ss devices, 1.62 V and 85 C it exceeds
      -
      - ``top``, extracted core
    * - Search holds its final code, from reset release
-     - 1.729 (ss, ff)
-     - 2.290
-     - 2.290 (tt)
+     - 1.777 (ss, ff)
+     - 2.354
+     - 2.354 (tt)
      - us
      - at most 2.4
      - ``top``, extracted core
    * - Chip pulse at ``tap0``, worst pulse
-     - 1909 (ff)
-     - 1981
-     - 2127 (ss)
+     - 1907 (ff)
+     - 1985
+     - 2128 (ss)
      - ps
      - 1840 to 2160
      - ``top``, extracted core
    * - First envelope sidelobe, worst pulse
-     - -25.52 (tt)
+     - -25.54 (ss)
      - -25.52
-     - -25.45 (ff)
+     - -25.46 (ff)
      - dBc
      - at most -24
      - ``top``, extracted core
@@ -290,23 +293,23 @@ supply, the span is larger, and at ss devices, 1.62 V and 85 C it exceeds
      - exactly 8
      - ``top``, extracted core
    * - Envelope full scale above rest
-     - 690.3 (ff)
-     - 704.2
-     - 704.2 (tt)
+     - 687.8 (ff)
+     - 701.3
+     - 701.3 (tt)
      - mV
      -
      - ``top``, extracted core
    * - Rest level of ``env`` from mid-rail
      - 12.1 (tt)
      - 12.1
-     - 16.6 (ss)
+     - 17.1 (ss)
      - mV
      - at most 30
      - ``top``, extracted core
    * - Average power, 124.8 MHz PRF, ring open
-     - 0.774 (ss)
-     - 1.162
-     - 1.844 (ff)
+     - 0.763 (ss)
+     - 1.146
+     - 1.822 (ff)
      - mW
      - at most 1.2 at tt
      - ``top``, extracted core
@@ -417,7 +420,7 @@ supply, the span is larger, and at ss devices, 1.62 V and 85 C it exceeds
      - ``model`` block simulation, extracted cell
    * - Logic: setup slack, hold slack, routed violations
      -
-     - 0.256, 0.070, 0
+     - 0.305, 0.110, 0
      -
      - ns, ns, -
      - at least 0, at least 0, 0

@@ -603,10 +603,10 @@ the tap span does not pass through a mux, and its effect on the ring's mux
 factor was not measured apart from ``dline``'s 1.06 to 1.18 unit delays.
 
 ``top`` at the crossing (``signoff sim signoff/mautap.toml top --corner ss
---at temp=85``, by hand, with both edges of ``ring_div`` counted and the
-reset released at 66 ns) ended the search on code 13 after 1.729 us, with
-unit delays of 243.1 to 243.4 ps on the worst pulses, a chip pulse of
-2133 ps, eight steps and a first sidelobe of -25.43 dBc.
+--at temp=85``, by hand, with the search of "Count at the boundary at ff"
+and the reset released at 66 ns) ended the search on code 13 after 1.777 us,
+with unit delays of 243.1 to 243.6 ps on the worst pulses, a chip pulse of
+2134 ps, eight steps and a first sidelobe of -25.46 dBc.
 
 The record of ``make search-ends`` was made with the earlier line and was
 not run again. The slowest ring that a search can visit is now code 0 at
@@ -679,13 +679,16 @@ With ``rst_n`` released at 66 ns instead of 50 ns, ``top`` at ff kept code 6
 and missed two rows: the worst rising unit delay was 229.53 ps against 230
 and the chip pulse 1836.4 ps against 1840. Releases at 82 and 98 ns gave the
 same code, with 228.85 and 228.94 ps (runs ending at 2.52 us). Code 6 was a
-boundary code. Its ring settles at 66.31 rising edges of ``ring_div`` in the
-window (scratch transient of the ``dline`` fixture with the extracted core,
-the code stepped from 4 to 6 as the search steps it, counted over 300 to 720
-ns), and the target was 66. The count read 66 or 67 by the ring's phase, and
-a window that opens 16 to 24 ns after the step, as the window's synchroniser
-opens it, reads 0.15 to 0.2 low while the bias settles. Released at 50 ns
-the count came out above 66, so code 6 was cleared and the fault stayed hidden.
+boundary code. The count is the number of ``ring_div`` edges between the
+two reference edges that open and close the window, since its synchroniser
+delays both ends alike, and the window opened on the edge that changed the
+code. In that run the window at code 6 held 66.06 rising edges (counted on
+``top``'s ``tap7`` waveform), against 66.31 for the ring settled at code 6
+(scratch transient of the ``dline`` fixture with the extracted core, the
+code stepped from 4 to 6, counted over 300 to 720 ns). The bias was still
+settling from the step, and the target was 66, so the count read 66 or 67
+by the ring's phase. Released at 50 ns the count came out above 66, so code
+6 was cleared and the fault stayed hidden.
 
 A kept code 6 misses because the ff line is slower on its falling edge than
 on its rising one. Without ripple, code 6 runs at 230.5 ps rising and
@@ -699,37 +702,44 @@ unit delay) was enough to put ff's rising edge under the limit.
 
 Both edges of ``ring_div`` are now counted, each by its own counter behind
 its own synchroniser, and the two counts are summed, so one count is
-0.75 % of the unit delay. The target is 131 edges. The settled counts of
-the boundary codes, from the same scratch transients, are:
+0.75 % of the unit delay. The target is 131 edges. With both edges counted
+the decisive trials, ss's code 11 after code 10 and ff's code 6 after code
+4, still lay only 2.1 edges apart in ``top`` (129.99 and 132.11 edges in
+their windows), which left ff's code 6 only 0.11 edges from the phase at
+which it reads 131 and is kept. In the fixture's transients its window held
+131.93 edges. Each window therefore opens one reference cycle after its code
+change, the most that the search's 2.4 us allows (147 cycles to the final
+code). The counts of both edges in the window, from ``top``'s ``tap7``
+waveform, are:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Kept code, settled count
-     - Next code, settled count
-     - Next code in a window opened 16 to 24 ns after its step
+     - Kept code
+     - Next code
    * - tt
-     - 8, 128.1
-     - 9, 134.8
-     -
+     - 8, 128.19
+     - 9, 135.12
    * - ss
-     - 11, 130.3
-     - 12, 138.5
-     - 137.8 to 138.1 (from code 8)
+     - 11, 130.21
+     - 12, 137.91
    * - ff
-     - 5, 127.1
-     - 6, 132.6
-     - 132.2 to 132.3 (from code 4)
+     - 5, 127.21
+     - 6, 132.42
+   * - ss devices, 1.62 V, 85 C
+     - 13, 128.82
+     - 14, 135.75
 
-A count of at most 131 keeps ss's code 11, which reads 130.1 to 130.2 in a
-window after the step from code 10, and clears ff's code 6, which reads at
-least 132. The counts of tt and of ff's code 5 are from ring runs of 80 ns
-without a step, counted over the last 20 ns. ``top`` at ff then ended on code 5 with the release at 66, 82 and 98 ns, with worst
-rising unit delays of 240.0 to 240.4 ps. In the flow (``flow/run.sh``) the
-worst setup path is the falling-edge counter's increment at the slow corner
-(0.256 ns of slack), and the worst hold path the removal check of the
-synchronised reset at the fast corner (0.070 ns).
+A count of at most 131 keeps ss's code 11 while its window holds under 131
+edges, 0.79 edges of margin, and clears ff's code 6 while its window holds
+over 132, 0.42 edges of margin. The ring settles at 130.26 edges at ss's
+code 11 and 132.62 at ff's code 6 (fixture transients). ``top`` ended on
+codes 8, 11 and 5 at tt, ss and ff, and on code 13 at ss devices, 1.62 V
+and 85 C, with the reset released at 66 ns. In the flow (``flow/run.sh``)
+the worst setup path is the rising-edge counter's increment at the slow
+corner, and the worst hold path its window synchroniser at the fast
+corner.
 
 Start of done in top
 --------------------
@@ -792,11 +802,11 @@ sum of the flow's bounds on the two crossings) and does not move after it.
 With the compare two cycles after the window it failed 25 such checks, all
 in cases that visit 13.9 to 16 ns.
 
-The compare is now three cycles after the window, so a step takes 35
-cycles, the final code is held 143 cycles (2.29 us) after reset release and
-``done`` follows two cycles later. The testbench passes with periods of 3.7
+The compare was moved to three cycles after the window, so a step took 35
+cycles, the final code was held 143 cycles (2.29 us) after reset release and
+``done`` followed two cycles later. The testbench passes with periods of 3.7
 to 16.0 ns, and the count stood still at least 17.3 ns before every compare.
-``done`` now rises about 2.37 us into ``top``, so the bench runs to 2.52
+``done`` then rose about 2.37 us into ``top``, so the bench ran to 2.52
 us instead of 2.45 us to keep 15 pulse periods after it. ``top`` then held
 its final code 1.729 us after reset release at tt and 2.290 us at ss and ff.
 
@@ -808,7 +818,7 @@ OpenROAD-flow-scripts of ``$FLOW_HOME`` on sky130hd, from synthesis to the
 final report, and then times the routed block itself. Synthesis reads the
 SystemVerilog through slang with ``SYNTHESIS`` defined, so the clock gate is
 the kit's ``sky130_fd_sc_hd__dlclkp_1`` and is timed by its own gating
-checks, while Icarus keeps the latch and AND. The block has about 260 cells
+checks, while Icarus keeps the latch and AND. The block has about 230 cells
 with 43 flops and is placed in a 70 x 70 um die. The flow repairs the
 design at the slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``) Liberty
 corners at once, with setup and hold margins of 0.2 and 0.1 ns.
@@ -856,11 +866,11 @@ The SDC has no clock group. OpenSTA drops a ``set_max_delay`` between
 clocks of an asynchronous group (``report_checks`` then finds no path), so
 the crossings are bounded by the max delays alone.
 
-The figures below come from the ``flow`` bench in the CI run of
-``make check`` (``signoff run``), with OpenROAD 26Q2 and Yosys 0.69, both
-edges of ``ring_div`` counted and the target at 131. OpenROAD took 1.9
-CPU minutes. The first runs, with one counter and the target at 65, gave
-0.939 ns of setup slack and 0.082 ns of hold slack.
+The figures below come from the ``flow`` bench in the CI run of ``make
+check`` (``signoff run``), with OpenROAD 26Q2 and Yosys 0.69, both edges of
+``ring_div`` counted, the target at 131 and each window a cycle after its
+code change. The bench took 2 minutes. The first runs, with one counter and
+the target at 65, gave 0.939 ns of setup slack and 0.082 ns of hold slack.
 
 .. list-table::
    :header-rows: 1
@@ -871,14 +881,14 @@ CPU minutes. The first runs, with one counter and the target at 65, gave
      - Printed
      - Row
    * - Setup slack (ns)
-     - 0.256
-     - 2.580
-     - 0.256
+     - 0.305
+     - 2.565
+     - 0.305
      - at least 0
    * - Hold slack (ns)
-     - 0.207
-     - 0.070
-     - 0.070
+     - 0.580
+     - 0.110
+     - 0.110
      - at least 0
    * - DRC and antenna violations
      -

@@ -45,8 +45,8 @@ listed in ``signoff/pending``.
      - ``dline`` per edge; ``top`` ``unit_delay_ps`` per edge at every corner
      - Rise and fall at code 8 are 243 and 248 ps at tt, 288 and 289 ps at
        ss, and 210 and 218 ps at ff (``dline``, extracted). After the search
-       (``top``) the worst pulses lie between 242.7 and 246.8 ps at tt,
-       242.1 and 242.5 ps at ss, and 240.3 and 254.2 ps at ff.
+       (``top``) the worst pulses lie between 242.6 and 246.9 ps at tt,
+       242.1 and 242.8 ps at ss, and 240.0 and 254.0 ps at ff.
    * - 3
      - An unstarved calibration mux is outside the trim and pulls the trimmed
        delay to 236 ps at ss.
@@ -75,8 +75,8 @@ listed in ``signoff/pending``.
      - Ripple added to the budget. ``unit_delay_ps`` is the worst of all
        pulses after the search, on each edge, over at least one ripple period.
      - ``top`` at every corner
-     - Met at every corner: 242.7 to 246.8 ps at tt (code 8), 242.1 to
-       242.5 ps at ss (code 11) and 240.3 to 254.2 ps at ff (code 5).
+     - Met at every corner: 242.6 to 246.9 ps at tt (code 8), 242.1 to
+       242.8 ps at ss (code 11) and 240.0 to 254.0 ps at ff (code 5).
    * - 6
      - A handshake after each window costs 2.42 us, and a count read one cycle
        after the window is still moving.
@@ -86,9 +86,9 @@ listed in ``signoff/pending``.
      - ``logic`` (random phase, ring_div periods from 3.7 to 16 ns); ``top``
      - ``logic`` has 0 failures. The compare moved to three cycles after the
        window (final code at 143 cycles, 2.29 us), because at 16 ns the
-       counter stopped only 52 ps before the compare. ``top`` holds the
-       final code 2.29 us after reset release at tt and 1.73 us at ss and
-       ff.
+       counter stopped only 52 ps before the compare. Each window now opens
+       a cycle after its code change (row C2), and ``top`` holds the final
+       code 2.35 us after reset release at tt and 1.78 us at ss and ff.
    * - 7
      - Codes 0 and 15 are never the answer on transistors.
      - Medium
@@ -115,7 +115,7 @@ listed in ``signoff/pending``.
      - ``logic`` (no gated clock edge after done); ``flow`` power report
      - Clock gate checked in ``logic``. The kit's clock-gating cell is timed
        in the flow, and the logic draws 1.7 uW after ``done`` (``flow``,
-       tt Liberty) against 1.162 mW for the IP (``top``, tt).
+       tt Liberty) against 1.146 mW for the IP (``top``, tt).
    * - 10
      - A planted fault on a row of ``top`` costs about 35 CPU minutes.
      - Low
@@ -136,7 +136,7 @@ listed in ``signoff/pending``.
        ``env`` to a decoupled mid-rail divider while every tap is low and opens
        before the first unit moves, so no charge leaves ``env`` during a pulse.
      - ``top`` row ``envelope_rest`` (at most 30 mV)
-     - Met. 12.1, 16.6 and 12.2 mV at tt, ss and ff (``top``).
+     - Met. 12.1, 17.1 and 12.3 mV at tt, ss and ff (``top``).
    * - 12
      - No figure checks the 2.0 ns chip pulse. A 1.6 ns pulse gives seven steps
        and a better sidelobe, so every row passes.
@@ -147,7 +147,7 @@ listed in ``signoff/pending``.
        ``envelope_steps`` (exactly 8)
      - The first ``top`` run at tt found this fault in the design itself:
        1.68 ns and seven steps, because the width cells lacked the divider
-       load. Now 1981, 2127 and 1909 ps at tt, ss and ff, with eight steps
+       load. Now 1985, 2128 and 1907 ps at tt, ss and ff, with eight steps
        (row R16).
    * - R1
      - A fully starved stage's delay does not go as VDD^(1-k), so the
@@ -279,7 +279,7 @@ listed in ``signoff/pending``.
      - ``mt_pwc`` drives an enabled copy of ``mt_mux`` with ``tap0``'s load
        before its width cells.
      - ``top`` rows ``chip_pulse_width`` and ``envelope_steps``
-     - Eight steps at every corner. Width 1981, 2127 and 1909 ps at tt, ss
+     - Eight steps at every corner. Width 1985, 2128 and 1907 ps at tt, ss
        and ff, after a gate load was added on each width node.
    * - R17
      - Starve devices and diode of different flavours double the ss step.
@@ -331,6 +331,7 @@ listed in ``signoff/pending``.
      - ``top`` at ff kept code 6, whose count sat on the target, and its
        rising unit delay was 229.5 ps.
      - Medium
-     - Both edges of ``ring_div`` counted, target 131.
+     - Both edges of ``ring_div`` counted, target 131, window a cycle
+       after the code change.
      - ``top``, reset released at 66 ns
      - Met, ff ends on code 5.

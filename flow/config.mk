@@ -18,7 +18,7 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.1
 
-# about 260 cells, in a die large enough for the met4 and met5 straps
+# about 230 cells, in a die large enough for the met4 and met5 straps
 export DIE_AREA = 0 0 70 70
 export CORE_AREA = 5 5 65 65
 export PLACE_DENSITY = 0.5

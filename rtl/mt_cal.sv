@@ -4,8 +4,8 @@
 
 module mt_cal #(
   // Both edges of ring_div are counted, 512.8 ns / (2 (7 + m) tau) in the
-  // window. 131 lies between the settled counts of ss's code 11 (130.3) and
-  // ff's code 6 (132.6), whose rising unit delay is under 230 ps.
+  // window. 131 lies between the counts of ss's code 11 (130.2) and ff's
+  // code 6 (132.4) in top's windows. ff's code 6 is under 230 ps rising.
   parameter int TARGET = 131
 ) (
   input  logic       clk,
@@ -85,29 +85,32 @@ module mt_cal #(
     end else begin
       case (state)
         START: begin
-          cal    <= 1'b1;
-          window <= 1'b1;
-          tick   <= '0;
-          state  <= MEASURE;
+          cal   <= 1'b1;
+          tick  <= '0;
+          state <= MEASURE;
         end
 
+        // The window opens one cycle after each code change, which the bias
+        // spends settling. A window opened with the change read ff's code 6
+        // about 0.3 edges lower.
         MEASURE: begin
           tick <= tick + 1'b1;
-          if (tick == 6'(WINDOW - 1))
+          if (tick == 6'd0)
+            window <= 1'b1;
+          if (tick == 6'(WINDOW))
             window <= 1'b0;
 
           // ring_count is read here without a synchroniser, three cycles
           // (48.1 ns) after the window closes. Each counter stops two ring_div
           // periods after the window reaches its synchroniser, so a 16 ns
           // period leaves 12.4 ns for the crossing, which the flow bounds.
-          if (tick == 6'(WINDOW + 2)) begin
+          if (tick == 6'(WINDOW + 3)) begin
             tick <= '0;
             if (ring_count > TARGET)
               code[step] <= 1'b0;
             if (step != 2'd0) begin
               code[step - 2'd1] <= 1'b1;
-              step   <= step - 2'd1;
-              window <= 1'b1;
+              step <= step - 2'd1;
             end else begin
               cal   <= 1'b0;
               state <= DRAIN;
@@ -133,7 +136,7 @@ module mt_cal #(
   // Each has its own two-flop synchroniser of the window. Together they count
   // every ring_div edge from the fifth after the window opens to the fourth
   // after it closes, whichever kind each edge is, so the sum is the number of
-  // edges in 32 reference cycles to within one. These flops are reset by
+  // edges in the 32 reference cycles of the window. These flops are reset by
   // reset_n, which rst_n asserts at once. A reset held low from time zero
   // gives rst_n no edge, and ring_div is idle until cal, so with rst_n they
   // would stay unknown in simulation.

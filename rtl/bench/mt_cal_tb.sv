@@ -6,8 +6,8 @@ module mt_cal_tb;
 
   localparam real CLOCK_PERIOD = 16.026;
   localparam int  WINDOW = 32;
-  localparam int  STEP_CYCLES = WINDOW + 3;
-  localparam int  BUDGET = 143;
+  localparam int  STEP_CYCLES = WINDOW + 4;
+  localparam int  BUDGET = 147;
   localparam int  CYCLE_LIMIT = 200;
   localparam int  HOLD_CYCLES = 20;
   localparam int  REPEATS = 3;
@@ -136,8 +136,13 @@ module mt_cal_tb;
   // window length
   real window_rise = -1.0;
 
-  always @(posedge dut.window)
+  // each window opens one cycle after the code change or cal
+  always @(posedge dut.window) begin
     window_rise = $realtime;
+    if (window_rise - change_time > CLOCK_PERIOD + 0.01 ||
+        window_rise - change_time < CLOCK_PERIOD - 0.01)
+      fail($sformatf("window opened %0.3f ns after the change", window_rise - change_time));
+  end
 
   always @(negedge dut.window)
     if (window_rise >= 0.0) begin

@@ -58,14 +58,14 @@ with its source.
 
 | Figure | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| First envelope sidelobe, worst pulse | at most -24 dBc | -25.52 | -25.52 | -25.45 | `top` | met |
-| Unit delay after the search, worst pulse | 230 to 270 ps | 242.7 to 246.8 | 242.1 to 242.5 | 240.3 to 254.2 | `top` | met |
+| First envelope sidelobe, worst pulse | at most -24 dBc | -25.52 | -25.54 | -25.46 | `top` | met |
+| Unit delay after the search, worst pulse | 230 to 270 ps | 242.6 to 246.9 | 242.1 to 242.8 | 240.0 to 254.0 | `top` | met |
 | Code found by the search | | 8 | 11 | 5 | `top` | |
-| Search holds its final code, from reset release | at most 2.4 us | 2.290 | 1.729 | 1.729 | `top` | met |
-| Chip pulse width at tap0, worst pulse | 1840 to 2160 ps | 1981 | 2127 | 1909 | `top` | met |
+| Search holds its final code, from reset release | at most 2.4 us | 2.354 | 1.777 | 1.777 | `top` | met |
+| Chip pulse width at tap0, worst pulse | 1840 to 2160 ps | 1985 | 2128 | 1907 | `top` | met |
 | Steps on the rising envelope | 8 | 8 | 8 | 8 | `top` | met |
-| Envelope rest level from mid-rail | at most 30 mV | 12.1 | 16.6 | 12.2 | `top` | met |
-| Average power, 124.8 MHz PRF, ring open | at most 1.2 mW at tt | 1.162 | 0.774 | 1.844 | `top` | met |
+| Envelope rest level from mid-rail | at most 30 mV | 12.1 | 17.1 | 12.3 | `top` | met |
+| Average power, 124.8 MHz PRF, ring open | at most 1.2 mW at tt | 1.146 | 0.763 | 1.822 | `top` | met |
 | Calibration logic power after `done` | printed | 0.0017 mW | | | `flow` | |
 | DAC code range about 250 ps, each end and edge | at least 30 % at tt | 34.5 to 38.1 | | | `dline` | met |
 | Unit delay error at code 8, rise / fall | printed | -2.7 / -0.7 % | +15.1 / +15.6 % | -15.9 / -12.9 % | `dline` | |
@@ -78,7 +78,7 @@ with its source.
 | Sidelobe at the 95th percentile of 1000 draws, worse sample | at most -24 dBc | -25.70 | -25.93 | -25.42 | `model` | met; stretch -25.5 missed at ff |
 | Model span against transistors, worse edge and sample | at most 5 % | 3.33 | 3.60 | 2.91 | `model` | met |
 | Calibration logic: failed checks, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` | met |
-| Logic flow: violations, setup and hold slack, worst of its slow and fast corners | 0, at least 0, at least 0 | 0, 0.256 ns, 0.070 ns | | | `flow` | met |
+| Logic flow: violations, setup and hold slack, worst of its slow and fast corners | 0, at least 0, at least 0 | 0, 0.305 ns, 0.110 ns | | | `flow` | met |
 | `mt_core` DRC errors, LVS | 0, match | 0, match | | | `signoff/mt_core.toml` | met |
 
 The mid-code error and the step are printed beside the rows and gate
@@ -90,7 +90,7 @@ plan's budget of 1.0 mW and under the row's 1.2 mW. Its split over the
 blocks was not measured. The ripple row is also judged at ss devices,
 1.62 V and 85 C, where the slow line needs the most current, by the own row
 `ripple_span_slow_hot`. `top` was run there by hand and trimmed to code 13
-with worst unit delays of 243.1 to 243.4 ps (design notes, "Ripple at ss
+with worst unit delays of 243.1 to 243.6 ps (design notes, "Ripple at ss
 devices, 1.62 V and 85 C"). Four more crossings of the corners were run
 through `dline` and `ripple` by `make crossed`, and their rows held at
 every crossing (design notes, "Crossed corners"). `top` was not run at
