@@ -199,17 +199,17 @@ held low for three cycles of ``clk``.
      - The logic's clock is gated off until the next reset
 
 The final code is held 147 cycles (2.36 us) after reset release and ``done``
-rises two cycles later. The cycle between a code change and its window
-lets the bias settle from the step. Both edges of ``ring_div`` are counted, so one
-count is about 0.75 % of the unit delay, and a trial code is kept when it
-counts at most 131 edges. With the ss mux delay measured on the extracted
+rises two cycles later. The cycle between a code change and its window lets
+the bias settle from the step. Both edges of ``ring_div`` are counted, so
+one count is about 0.75 % of the unit delay, and a trial code is kept when
+it counts at most 131 edges. With the ss mux delay measured on the extracted
 line (1.06 unit delays, against 1.14 at tt and 1.18 at ff, ``dline``), 131
 edges in the 512.8 ns window are, by arithmetic, a ring whose unit delay is
-242.8 ps, about
-half an ss code step (14.1 ps) below 250 ps. The ff line's rising edge is
-about 4 % faster than its falling edge, so the target also lies under the
-settled count of the code above ff's trim, whose rising unit delay is under
-230 ps (design notes, "Count at the boundary at ff").
+242.8 ps, about half an ss code step (14.1 ps) below 250 ps. The ff line's
+rising edge is about 4 % faster than its falling edge, so the target also
+lies under the count that the code above ff's trim reads in its window,
+whose rising unit delay is under 230 ps (design notes, "Count at the
+boundary at ff").
 
 Electrical characteristics
 --------------------------
@@ -472,11 +472,11 @@ gates nothing, is missed: the sidelobe at or below -25.5 dBc at ff, where
 the model gives -25.42 dBc. At ff the first and last stages of the line
 are shorter than the others, which sets most of that sidelobe.
 
-The whole sign-off of this version took 18.0 minutes on six cores and
-36.3 minutes pinned to two, run at the same time from two clean clones,
-within the budgets of 45 and 100 minutes, with ``top`` at 14 to 16 CPU
+The whole sign-off of this version took 19.7 minutes on six cores and
+40.6 minutes pinned to two, run at the same time from two clean clones,
+within the budgets of 45 and 100 minutes, with ``top`` at 14 to 19 CPU
 minutes a corner. The machine's speed varies from day to day, and earlier
-runs of nearly the same circuits took up to 3.4 times the CPU time: 60.4
+runs of nearly the same circuits took up to 3 times the CPU time: 60.4
 minutes on eight idle cores, and 53.0 and 104.0 minutes for a pair (design
 notes, "Bench limits").
 The jitter is an estimate from ``.noise`` at one operating point, because

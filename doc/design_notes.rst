@@ -1545,3 +1545,13 @@ ran about 2.4 times faster than in the 44.0-minute run the day before (3.4
 times against the 60.4-minute run), while the runs themselves grew only by
 the 16 ns that ``top``'s transient gained, so these times say more about
 the machine than about the change.
+
+With each window opened a cycle after its code change and ``top`` run to
+2.6 us, the sign-off was run once more the same way, from two clean clones
+at the same time. Pinned to cores 2 to 7, ``bash .ci/run`` took 19.7
+minutes (77.8 CPU minutes, ``top`` 16.5, 17.2 and 14.9 CPU minutes at tt,
+ss and ff). Pinned to cores 0 and 1, it took 40.6 minutes (79.2 CPU
+minutes, ``top`` 19.3, 18.5 and 14.2). Both gave SIGNOFF PASS on both
+configurations with the lock compared, and 150 tests passed, with the same
+figures in both. The tables of the README and the datasheet are from these
+runs.

@@ -2,14 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work against the specification and its
-locked limits, and a second review added two cases about the envelope
-(rows 1 to 12). After the first circuit a third round decomposed the ripple
-span of that circuit in a scratch copy and reviewed the revised plan (rows
-R1 to R20). A review of the built design, with a clean-clone CI read as a
-designer would and a timed piece of ``top``, gave rows T1 to T11, of which
-T5 and T10 are taken here. Row C1 comes from a run at a crossing of the
-corners that no bench had covered, and row C2 from ``top`` with ``rst_n``
-released at another phase. The table keeps each failing case that held for the plan, its
+locked limits, and a second review added two cases about the envelope (rows
+1 to 12). After the first circuit a third round decomposed the ripple span
+of that circuit in a scratch copy and reviewed the revised plan (rows R1 to
+R20). A review of the built design, with a clean-clone CI read as a designer
+would and a timed piece of ``top``, gave rows T1 to T11, of which T5 and T10
+are taken here. Row C1 comes from a run at a crossing of the corners that no
+bench had covered, and row C2 from ``top`` with ``rst_n`` released at
+another phase. The table keeps each failing case that held for the plan, its
 severity, the fix, and the run that covers it with that run's latest result.
 Results name their bench. ``mt_core`` is simulated from its extracted layout
 in every bench, and the other blocks are schematics. Cases marked open are
@@ -123,8 +123,8 @@ listed in ``signoff/pending``.
      - CI wall time
      - The faults aim at ``dline`` (a reference resistor at half length),
        ``iref`` (the reference's output filter drawn to VSS), ``logic``
-       and the layout's LVS. ``top`` took 14 to 16 CPU minutes a corner in
-       the clean-clone runs of 18.0 minutes on six cores and 36.3 minutes
+       and the layout's LVS. ``top`` took 14 to 19 CPU minutes a corner in
+       the clean-clone runs of 19.7 minutes on six cores and 40.6 minutes
        on two, and up to 53 on the same machine when it ran slower (design
        notes, "Bench limits").
    * - 11
@@ -328,10 +328,9 @@ listed in ``signoff/pending``.
      - Own row ``ripple_span_slow_hot``
      - Met, 47.8 ps (code 13).
    * - C2
-     - ``top`` at ff kept code 6, whose count sat on the target, and its
-       rising unit delay was 229.5 ps.
+     - ``top`` at ff kept code 6, its count on the target, rising unit
+       delay 229.5 ps.
      - Medium
-     - Both edges of ``ring_div`` counted, target 131, window a cycle
-       after the code change.
+     - Both edges counted, target 131, window a cycle after the change.
      - ``top``, reset released at 66 ns
      - Met, ff ends on code 5.

@@ -153,13 +153,13 @@ make check
 
 `make check` is the test command. From two clean clones run at the same
 time, each with an empty HOME and a copy of shared/ beside it, `bash
-.ci/run` took 18.0 minutes (71 CPU minutes) on six cores and 36.3 minutes
-(71 CPU minutes) pinned to two cores (`taskset -c 0,1`), within the budgets
+.ci/run` took 19.7 minutes (78 CPU minutes) on six cores and 40.6 minutes
+(79 CPU minutes) pinned to two cores (`taskset -c 0,1`), within the budgets
 of 45 and 100 minutes. The machine's speed varies from day to day, and the
-same circuits took up to 3.4 times the CPU time in earlier runs, up to 60.4
+same circuits took up to 3 times the CPU time in earlier runs, up to 60.4
 minutes on eight idle cores and 104.0 minutes on two (design notes, "Bench
 limits"). About two thirds of the CPU goes to the three corners of `top`, 14
-to 16 CPU minutes each in these runs and up to 53 in the slow ones.
+to 19 CPU minutes each in these runs and up to 53 in the slow ones.
 
 The model (`mautap/model.py`) needs only numpy. Its envelope spectrum is a
 closed-form sum of phasors, one per tap edge, and its percentile over the
